@@ -1,0 +1,30 @@
+* three-slope map cell
+
+.subckt map_cell x y vc vdda wake vss
+
+* load
+* m3 sets the cliff with vc from the replica; the 370 kohm pull-up in parallel keeps the
+* flat top within a few mV of vdda and lets y slew up when m3 is starved at ss_cold
+xm3 y vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrl1 vdda load1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrl2 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrl3 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrl4 load3 y vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* cliff
+* 19 kohm of degeneration sets the slope near 3 and caps the crowbar current at high x
+xm2 y x source2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xrs source2 foot vss sky130_fd_pr__res_high_po w=0.35 l=20
+
+* follower
+* wide enough to pull y to x - vt within the window, its current capped by the cliff's resistor
+xm1 vdda x y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* footer
+xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* wire loads
+cwx x vss 2f
+cwy y vss 3f
+cwf foot vss 1f
+.ends

@@ -1,0 +1,683 @@
+`timescale 1ns / 1ps
+`default_nettype none
+
+module alfin_logic_tb;
+
+    localparam real PERIOD = 500.0;
+    localparam real READY_LIMIT = 73 * PERIOD;
+    localparam int READY_EDGES = 72;
+    localparam int FIRST_TAKEN_EDGE = 8;
+    localparam int FIRST_TESTED = 5;
+    localparam int WINDOW = 64;
+    localparam int MAX_PERIOD = 8;
+    localparam int WAIT_CLOCKS = 150;
+
+    logic clk = 1'b0;
+    logic enable;
+    logic q = 1'bx;
+
+    wire wake;
+    wire trk_a;
+    wire trk_b;
+    wire sel_a;
+    wire sel_b;
+    wire lift_a;
+    wire lift_b;
+    wire lclk;
+    wire bit_out;
+    wire ready;
+    wire fail;
+
+    alfin_logic dut (
+        .clk    (clk),
+        .enable (enable),
+        .q      (q),
+        .wake   (wake),
+        .trk_a  (trk_a),
+        .trk_b  (trk_b),
+        .sel_a  (sel_a),
+        .sel_b  (sel_b),
+        .lift_a (lift_a),
+        .lift_b (lift_b),
+        .lclk   (lclk),
+        .\bit   (bit_out),
+        .ready  (ready),
+        .fail   (fail)
+    );
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // bookkeeping
+    int failures = 0;
+    int unknown_outputs = 0;
+    int case_failures = 0;
+    string case_name = "reset";
+    string misses = "";
+    int cases = 0;
+
+    function automatic void check(logic condition, string message);
+        if (condition !== 1'b1) begin
+            failures++;
+            case_failures++;
+            $display("FAIL %s at %0.3f ns: %s", case_name, $realtime, message);
+        end
+    endfunction
+
+    task automatic begin_case(string name);
+        case_name = name;
+        case_failures = 0;
+        cases++;
+    endtask
+
+    task automatic end_case();
+        if (case_failures == 0)
+            $display("case %s: pass", case_name);
+        else begin
+            $display("case %s: MISS, %0d checks failed", case_name, case_failures);
+            misses = {misses, " ", case_name};
+        end
+    endtask
+
+    // cutoffs from SP 800-90B section 4.4, worked here in real arithmetic
+    int rct_cutoff;
+    int apt_cutoff;
+
+    function automatic int binomial_cutoff(int trials, real p, real alpha);
+        real term;
+        real tail;
+        int cutoff;
+        tail = 0.0;
+        cutoff = trials + 1;
+        for (int k = trials; k >= 0; k--) begin
+            term = 1.0;
+            for (int j = 1; j <= k; j++)
+                term = term * (trials - k + j) / j;
+            term = term * p ** k * (1.0 - p) ** (trials - k);
+            tail = tail + term;
+            if (tail > alpha)
+                return cutoff;
+            cutoff = k;
+        end
+        return cutoff;
+    endfunction
+
+    // latch model
+    // q settles 10 ns after lclk rises and holds until the next firing
+    typedef enum {RANDOM, STUCK, PATTERN, SCRIPT} source_kind;
+
+    source_kind source = RANDOM;
+    logic stuck_value;
+    logic [15:0] pattern_bits;
+    int pattern_length;
+    logic [WINDOW-1:0] script;
+    int script_window = 0;
+    logic [31:0] noise = 32'h1;
+    logic [WINDOW-1:0] startup_window;
+    int firing = 0;
+    logic latest = 1'bx;
+    logic previous = 1'bx;
+
+    function automatic logic draw();
+        noise ^= noise << 13;
+        noise ^= noise >> 17;
+        noise ^= noise << 5;
+        return noise[31];
+    endfunction
+
+    function automatic logic next_decision(int index);
+        logic random_bit;
+        random_bit = draw();
+        case (source)
+            STUCK: return stuck_value;
+            PATTERN: return pattern_bits[index % pattern_length];
+            SCRIPT:
+                if (index >= FIRST_TESTED + WINDOW * script_window
+                    && index < FIRST_TESTED + WINDOW * (script_window + 1))
+                    return script[index - FIRST_TESTED - WINDOW * script_window];
+            default: ;
+        endcase
+        return random_bit;
+    endfunction
+
+    // firing 0 is on the edge that raises wake, and firing FIRST_TESTED is the first decision tested
+    always @(posedge wake)
+        firing = 0;
+
+    always @(posedge lclk) begin
+        #10;
+        q = next_decision(firing);
+        previous = latest;
+        latest = q;
+        if (firing >= FIRST_TESTED && firing < FIRST_TESTED + WINDOW)
+            startup_window[firing - FIRST_TESTED] = q;
+        firing++;
+    end
+
+    // reference start-up verdict
+    function automatic int longest_run(logic [WINDOW-1:0] window);
+        int run;
+        int longest;
+        run = 1;
+        longest = 1;
+        for (int n = 1; n < WINDOW; n++) begin
+            run = window[n] == window[n-1] ? run + 1 : 1;
+            if (run > longest)
+                longest = run;
+        end
+        return longest;
+    endfunction
+
+    function automatic int first_value_count(logic [WINDOW-1:0] window);
+        int same;
+        same = 0;
+        for (int n = 0; n < WINDOW; n++)
+            if (window[n] == window[0])
+                same++;
+        return same;
+    endfunction
+
+    // 0 when no period up to MAX_PERIOD holds over the window
+    function automatic int shortest_period(logic [WINDOW-1:0] window);
+        logic holds;
+        for (int period = 1; period <= MAX_PERIOD; period++) begin
+            holds = 1'b1;
+            for (int n = 0; n + period < WINDOW; n++)
+                if (window[n + period] != window[n])
+                    holds = 1'b0;
+            if (holds)
+                return period;
+        end
+        return 0;
+    endfunction
+
+    function automatic logic window_passes(logic [WINDOW-1:0] window);
+        return longest_run(window) < rct_cutoff && first_value_count(window) < apt_cutoff
+               && shortest_period(window) == 0;
+    endfunction
+
+    // event times
+    real enable_rise_time = -1.0;
+    real enable_fall_time = -1.0;
+    int edges_since_enable = 0;
+    real ready_rise_time = -1.0;
+    real ready_fall_time = -1.0;
+    int ready_edges = -1;
+    int ready_rises = 0;
+    real fail_rise_time = -1.0;
+    int fail_edges = -1;
+    int bits_before_ready = 0;
+
+    always @(posedge clk)
+        edges_since_enable++;
+
+    always @(posedge ready) begin
+        ready_rise_time = $realtime;
+        ready_edges = edges_since_enable;
+        ready_rises++;
+    end
+
+    always @(negedge ready)
+        ready_fall_time = $realtime;
+
+    always @(posedge fail) begin
+        fail_rise_time = $realtime;
+        fail_edges = edges_since_enable;
+    end
+
+    always @(posedge bit_out) begin
+        #0.001;
+        if (ready !== 1'b1)
+            bits_before_ready++;
+    end
+
+    function automatic real clock_phase();
+        return $realtime - PERIOD * $floor($realtime / PERIOD);
+    endfunction
+
+    // switch edges
+    // every switch closes on a falling edge of clk and opens on a rising edge or when enable falls
+    function automatic void switch_closes(string name);
+        if ($realtime > 0)
+            check(clock_phase() == 0.0 && clk == 1'b0, {name, " closes away from a falling edge of clk"});
+    endfunction
+
+    function automatic void switch_opens(string name);
+        if ($realtime > 0)
+            check(clock_phase() == PERIOD / 2 || $realtime == enable_fall_time,
+                  {name, " opens away from a rising edge of clk"});
+    endfunction
+
+    function automatic void plate_moves(string name);
+        check(clock_phase() == 0.0 || $realtime == enable_fall_time,
+              {name, " moves away from a falling edge of clk"});
+    endfunction
+
+    always @(posedge sel_a) switch_closes("sel_a");
+    always @(posedge sel_b) switch_closes("sel_b");
+    always @(posedge trk_a) switch_closes("trk_a");
+    always @(posedge trk_b) switch_closes("trk_b");
+    always @(negedge sel_a) switch_opens("sel_a");
+    always @(negedge sel_b) switch_opens("sel_b");
+    always @(negedge trk_a) switch_opens("trk_a");
+    always @(negedge trk_b) switch_opens("trk_b");
+    always @(lift_a) if ($realtime > 0) plate_moves("lift_a");
+    always @(lift_b) if ($realtime > 0) plate_moves("lift_b");
+
+    // invariants, sampled 1 ps after any output moves
+    wire [10:0] outputs = {wake, trk_a, trk_b, sel_a, sel_b, lift_a, lift_b, lclk, bit_out, ready, fail};
+
+    always @(outputs or clk) begin
+        #0.001;
+        if ($realtime > 1.0) begin
+            check(!(sel_a && trk_a), "hold A on x and y together");
+            check(!(sel_b && trk_b), "hold B on x and y together");
+            check(!(sel_a && sel_b), "A meets B on x");
+            check(!(trk_a && trk_b), "A meets B on y");
+            check(!(lift_a && lift_b), "both bottom plates on vshift");
+            check(!(clk && (sel_a || sel_b || trk_a || trk_b)), "switch closed while clk is high");
+            check(wake || !(sel_a || sel_b || trk_a || trk_b || lift_a || lift_b), "switch closed while asleep");
+            check(lclk === (clk && wake), "lclk differs from clk and wake");
+            check(!bit_out || ready, "bit high while ready is low");
+            check(!(ready || bit_out) || wake, "ready or bit high while asleep");
+            check(!(ready && fail), "ready and fail high together");
+            check(enable || !(wake || ready || bit_out || fail), "output high while enable is low");
+        end
+    end
+
+    // low phase
+    // one hold drives x with its plate lifted, the other tracks y, and the roles swap every clock
+    logic last_sel_a;
+    logic last_awake = 1'b0;
+
+    always @(negedge clk) begin
+        #0.001;
+        if (wake) begin
+            check(sel_a ^ sel_b, "not exactly one hold selected");
+            check(sel_a == trk_b && sel_b == trk_a, "source and destination are the same hold");
+            check(lift_a == sel_a && lift_b == sel_b, "lift does not follow the source");
+            if (last_awake)
+                check(sel_a != last_sel_a, "roles did not swap");
+        end
+        last_sel_a = sel_a;
+        last_awake = wake;
+    end
+
+    // unknown outputs, once reset has been applied
+    always @(clk) begin
+        #0.001;
+        if ($realtime > 1.0 && ^outputs === 1'bx) begin
+            unknown_outputs++;
+            $display("UNKNOWN %s at %0.3f ns: outputs %b", case_name, $realtime, outputs);
+        end
+    end
+
+    // stimulus helpers
+    task automatic go_to_sleep(int clocks);
+        enable_fall_time = $realtime;
+        enable = 1'b0;
+        repeat (clocks) @(posedge clk);
+    endtask
+
+    // enable rises offset ns after a rising edge of clk
+    task automatic wake_after(real offset);
+        @(posedge clk);
+        #(offset);
+        enable_rise_time = $realtime;
+        edges_since_enable = 0;
+        ready_rises = 0;
+        ready_edges = -1;
+        fail_edges = -1;
+        ready_rise_time = -1.0;
+        fail_rise_time = -1.0;
+        bits_before_ready = 0;
+        enable = 1'b1;
+    endtask
+
+    task automatic wait_for_ready(int limit);
+        for (int clocks = 0; clocks < limit && ready !== 1'b1; clocks++)
+            @(negedge clk);
+    endtask
+
+    task automatic check_asleep(string when);
+        check(outputs === 11'b0, {"outputs not all low ", when});
+    endtask
+
+    task automatic check_startup();
+        check(ready_rises == 1, "ready did not rise once");
+        check(ready_edges == READY_EDGES,
+              $sformatf("ready after %0d rising edges, expected %0d", ready_edges, READY_EDGES));
+        check(ready_rise_time - enable_rise_time <= READY_LIMIT,
+              $sformatf("ready %0.3f ns after enable", ready_rise_time - enable_rise_time));
+        check(fail === 1'b0, "fail raised");
+        check(bits_before_ready == 0, "bit high before ready");
+        check(window_passes(startup_window), "reference verdict on the start-up window is a failure");
+    endtask
+
+    // bit carries the decision that the latch took two rising edges before
+    task automatic check_bits(int count);
+        int mismatches;
+        mismatches = 0;
+        repeat (count) begin
+            @(negedge clk);
+            #0.001;
+            if (bit_out !== previous)
+                mismatches++;
+        end
+        check(mismatches == 0, $sformatf("%0d of %0d bits differ from the decisions", mismatches, count));
+    endtask
+
+    task automatic check_rejected(string what);
+        check(fail === 1'b1, {"fail not raised on ", what});
+        check(ready_rises == 0, {"ready rose on ", what});
+        check(bits_before_ready == 0, {"bit high on ", what});
+        check(fail_edges > 0 && fail_edges <= READY_EDGES,
+              $sformatf("fail raised %0d rising edges after enable", fail_edges));
+        go_to_sleep(1);
+        check(fail === 1'b0, "fail held after enable fell");
+    endtask
+
+    // cases
+    // enable starts unknown, so its first low level is an edge for the asynchronous reset
+    task automatic run_reset();
+        begin_case("reset");
+        enable = 1'b0;
+        #1;
+        if (^outputs === 1'bx)
+            unknown_outputs++;
+        check_asleep("while enable is low and q is unknown");
+        repeat (4) @(posedge clk);
+        #1;
+        check_asleep("after four clocks asleep");
+        end_case();
+    endtask
+
+    task automatic run_cutoffs();
+        begin_case("cutoffs");
+        rct_cutoff = 1 + $rtoi($ceil(20.0 / 0.8));
+        apt_cutoff = binomial_cutoff(WINDOW, 2.0 ** -0.8, 2.0 ** -20);
+        check(rct_cutoff == 26, $sformatf("repetition cutoff worked to %0d", rct_cutoff));
+        check(apt_cutoff == 55, $sformatf("proportion cutoff worked to %0d", apt_cutoff));
+        check(dut.RCT_CUTOFF == rct_cutoff, $sformatf("design repetition cutoff %0d", dut.RCT_CUTOFF));
+        check(dut.APT_CUTOFF == apt_cutoff, $sformatf("design proportion cutoff %0d", dut.APT_CUTOFF));
+        end_case();
+    endtask
+
+    task automatic run_healthy(string name, logic [31:0] seed, real offset, logic drop_high);
+        begin_case(name);
+        go_to_sleep(3);
+        source = RANDOM;
+        noise = seed;
+        wake_after(offset);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+        check_bits(WINDOW);
+
+        // enable falls inside a clock phase
+        if (drop_high) begin
+            @(posedge clk);
+            #100;
+        end else begin
+            @(negedge clk);
+            #100;
+            check(sel_a || sel_b, "no hold selected before enable falls");
+        end
+        check(ready === 1'b1, "ready low before enable falls");
+        enable_fall_time = $realtime;
+        enable = 1'b0;
+        #0.001;
+        check_asleep("1 ps after enable fell");
+        end_case();
+    endtask
+
+    task automatic run_stuck(string name, logic value);
+        begin_case(name);
+        go_to_sleep(3);
+        source = STUCK;
+        stuck_value = value;
+        wake_after(200.0);
+        repeat (WAIT_CLOCKS) @(posedge clk);
+        check(fail_edges == FIRST_TAKEN_EDGE + rct_cutoff - 1,
+              $sformatf("fail %0d rising edges after enable, the repetition count gives %0d",
+                        fail_edges, FIRST_TAKEN_EDGE + rct_cutoff - 1));
+        check_rejected(name);
+        end_case();
+    endtask
+
+    task automatic run_pattern(string name, logic [15:0] bits, int length, logic passes);
+        logic [WINDOW-1:0] expected;
+        begin_case(name);
+        for (int n = 0; n < WINDOW; n++)
+            expected[n] = bits[(n + FIRST_TESTED) % length];
+        check(window_passes(expected) == passes,
+              $sformatf("pattern has run %0d, count %0d, period %0d", longest_run(expected),
+                        first_value_count(expected), shortest_period(expected)));
+        go_to_sleep(3);
+        source = PATTERN;
+        pattern_bits = bits;
+        pattern_length = length;
+        wake_after(300.0);
+        repeat (WAIT_CLOCKS) @(posedge clk);
+        check(startup_window === expected, "start-up window differs from the pattern");
+        if (passes) begin
+            check_startup();
+            go_to_sleep(1);
+        end else
+            check_rejected(name);
+        end_case();
+    endtask
+
+    task automatic run_script(string name, logic [WINDOW-1:0] bits, int longest, int same, logic passes);
+        begin_case(name);
+        check((longest < 0 || longest_run(bits) == longest) && (same < 0 || first_value_count(bits) == same)
+              && shortest_period(bits) == 0,
+              $sformatf("script has run %0d, count %0d, period %0d", longest_run(bits),
+                        first_value_count(bits), shortest_period(bits)));
+        check(window_passes(bits) == passes, "reference verdict differs");
+        go_to_sleep(3);
+        source = SCRIPT;
+        script = bits;
+        script_window = 0;
+        noise = 32'h2545f491;
+        wake_after(50.0);
+        repeat (WAIT_CLOCKS) @(posedge clk);
+        check(startup_window === bits, "start-up window differs from the script");
+        if (passes) begin
+            check_startup();
+            go_to_sleep(1);
+        end else
+            check_rejected(name);
+        end_case();
+    endtask
+
+    // a run of ones in random surroundings
+    function automatic logic [WINDOW-1:0] run_script_bits(int first, int length);
+        logic [WINDOW-1:0] bits;
+        noise = 32'h9e3779b9;
+        for (int n = 0; n < WINDOW; n++)
+            bits[n] = draw();
+        for (int n = first; n < first + length; n++)
+            bits[n] = 1'b1;
+        bits[first - 1] = 1'b0;
+        bits[first + length] = 1'b0;
+        return bits;
+    endfunction
+
+    // ones except at the first few of ten scattered places
+    localparam logic [59:0] ZERO_PLACES = {6'd61, 6'd55, 6'd50, 6'd41, 6'd37, 6'd30, 6'd22, 6'd17, 6'd11, 6'd4};
+
+    function automatic logic [WINDOW-1:0] proportion_script_bits(int zeros);
+        logic [WINDOW-1:0] bits;
+        bits = '1;
+        for (int n = 0; n < zeros; n++)
+            bits[ZERO_PLACES[6 * n +: 6]] = 1'b0;
+        return bits;
+    endfunction
+
+    // the script fills the first window after ready
+    task automatic run_online_script(string name, logic [WINDOW-1:0] bits, logic passes);
+        int bits_after_fail;
+        begin_case(name);
+        check(window_passes(bits) == passes, "reference verdict differs");
+        go_to_sleep(3);
+        source = SCRIPT;
+        script = bits;
+        script_window = 1;
+        noise = 32'h7f4a7c15;
+        wake_after(200.0);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+        bits_after_fail = 0;
+        repeat (WINDOW + 8) begin
+            @(negedge clk);
+            if (fail === 1'b1 && (ready !== 1'b0 || bit_out !== 1'b0))
+                bits_after_fail++;
+        end
+        if (passes)
+            check(fail === 1'b0 && ready === 1'b1, "window after ready rejected");
+        else begin
+            check(fail === 1'b1, "fail not raised");
+            check(fail_edges > READY_EDGES && fail_edges <= READY_EDGES + WINDOW + 1,
+                  $sformatf("fail raised %0d rising edges after enable", fail_edges));
+            check(fail_rise_time == ready_fall_time, "ready did not fall on the edge that raised fail");
+            check(bits_after_fail == 0, "ready or bit high after fail");
+        end
+        go_to_sleep(1);
+        check(fail === 1'b0, "fail held after enable fell");
+        end_case();
+    endtask
+
+    function automatic logic [WINDOW-1:0] lock_bits();
+        logic [WINDOW-1:0] bits;
+        for (int n = 0; n < WINDOW; n++)
+            bits[n] = n % 2 == 0;
+        return bits;
+    endfunction
+
+    // a 1010 lock broken only by its first decision or only by its last
+    function automatic logic [WINDOW-1:0] broken_lock_bits(int place);
+        logic [WINDOW-1:0] bits;
+        bits = lock_bits();
+        bits[place] = !bits[place];
+        return bits;
+    endfunction
+
+    task automatic run_stick_after_ready();
+        int stick_edges;
+        int bits_after_fail;
+        begin_case("stuck_after_ready");
+        go_to_sleep(3);
+        source = RANDOM;
+        noise = 32'hc0ffee11;
+        wake_after(120.0);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+        repeat (10) @(posedge clk);
+
+        // the latch sticks from the next firing
+        #100;
+        stick_edges = edges_since_enable;
+        source = STUCK;
+        stuck_value = 1'b1;
+        for (int clocks = 0; clocks < 2 * rct_cutoff && fail !== 1'b1; clocks++)
+            @(negedge clk);
+        check(fail === 1'b1, "fail not raised");
+        check(fail_edges - stick_edges <= rct_cutoff + 1,
+              $sformatf("fail %0d rising edges after the latch stuck", fail_edges - stick_edges));
+        check(fail_rise_time == ready_fall_time, "ready did not fall on the edge that raised fail");
+
+        // a source that recovers releases no bits
+        source = RANDOM;
+        bits_after_fail = 0;
+        repeat (WAIT_CLOCKS) begin
+            @(negedge clk);
+            if (bit_out !== 1'b0 || ready !== 1'b0 || fail !== 1'b1)
+                bits_after_fail++;
+        end
+        check(bits_after_fail == 0, $sformatf("%0d clocks with bit, ready or fail wrong after fail", bits_after_fail));
+        go_to_sleep(1);
+        check(fail === 1'b0, "fail held after enable fell");
+
+        // wakes again
+        wake_after(450.0);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+        go_to_sleep(1);
+        end_case();
+    endtask
+
+    task automatic run_sleep_with_bit(string name, logic clock_high);
+        int clocks;
+        begin_case(name);
+        go_to_sleep(3);
+        source = RANDOM;
+        noise = 32'h0badf00d;
+        wake_after(333.0);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+
+        // wait for a one on bit
+        clocks = 0;
+        do begin
+            @(posedge clk);
+            #1;
+            clocks++;
+        end while (bit_out !== 1'b1 && clocks < WAIT_CLOCKS);
+        if (!clock_high)
+            @(negedge clk);
+        #100;
+        check(bit_out === 1'b1 && ready === 1'b1, "bit and ready not both high before enable falls");
+        check(clk === clock_high, "enable falls in the wrong phase");
+        enable_fall_time = $realtime;
+        enable = 1'b0;
+        #0.001;
+        check_asleep("1 ps after enable fell");
+        repeat (2) @(posedge clk);
+        end_case();
+    endtask
+
+    initial begin
+        run_cutoffs();
+        run_reset();
+
+        run_healthy("healthy_after_rise", 32'h00000001, 0.001, 1'b1);
+        run_healthy("healthy_quarter", 32'h1234abcd, 125.0, 1'b0);
+        run_healthy("healthy_before_fall", 32'h5eed0003, 249.999, 1'b1);
+        run_healthy("healthy_after_fall", 32'h5eed0004, 250.001, 1'b0);
+        run_healthy("healthy_three_quarters", 32'h5eed0005, 375.0, 1'b1);
+        run_healthy("healthy_before_rise", 32'h5eed0006, 499.999, 1'b0);
+
+        run_stuck("stuck_one", 1'b1);
+        run_stuck("stuck_zero", 1'b0);
+        run_pattern("lock_1010", 16'b10, 2, 1'b0);
+        run_pattern("period_3", 16'b011, 3, 1'b0);
+        run_pattern("period_8", 16'b1000_1011, 8, 1'b0);
+        run_pattern("period_9", 16'b0_0100_1011, 9, 1'b1);
+
+        run_script("repeat_25", run_script_bits(20, 25), 25, -1, 1'b1);
+        run_script("repeat_26", run_script_bits(20, 26), 26, -1, 1'b0);
+        run_script("proportion_54", proportion_script_bits(10), 8, 54, 1'b1);
+        run_script("proportion_55", proportion_script_bits(9), 8, 55, 1'b0);
+        run_script("lock_broken_first", broken_lock_bits(0), 2, 33, 1'b1);
+        run_script("lock_broken_last", broken_lock_bits(WINDOW - 1), 2, 33, 1'b1);
+
+        run_online_script("online_lock_1010", lock_bits(), 1'b0);
+        run_online_script("online_lock_broken_first", broken_lock_bits(0), 1'b1);
+        run_online_script("online_proportion_54", proportion_script_bits(10), 1'b1);
+        run_online_script("online_proportion_55", proportion_script_bits(9), 1'b0);
+        run_stick_after_ready();
+        run_sleep_with_bit("sleep_clock_high", 1'b1);
+        run_sleep_with_bit("sleep_clock_low", 1'b0);
+
+        $display("cases = %0d", cases);
+        if (misses != "")
+            $display("misses:%s", misses);
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (failures != 0 || unknown_outputs != 0)
+            $fatal(1, "logic bench failed");
+        $finish;
+    end
+
+endmodule
+
+`default_nettype wire
