@@ -8,10 +8,19 @@ xd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.121
 xd3p rst delay2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xd3n rst delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* input sampling
+* both inputs are held on equal caps from one inverter after clk rises, before the tail
+* turns on, so the kickback is common mode and never reaches y, whose node is only
+* 40 fF once the holds let go of it
+xsamplep inp delay1 samplep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsamplen inn delay1 samplen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcsamplep samplep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcsamplen samplen vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
 * tail and input pair
 xtail tail rst dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xin1 midn inp tail dvdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xin2 midp inn tail dvdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin1 midn samplep tail dvdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xin2 midp samplen tail dvdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * regeneration
 xcp1 outn outp midn dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58

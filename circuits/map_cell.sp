@@ -13,12 +13,12 @@ xrl4 load3 y vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * cliff
 * 19 kohm of degeneration sets the slope near 3 and caps the crowbar current at high x
-xm2 y x source2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm2 y x source2 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 xrs source2 foot vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * follower
 * wide enough to pull y to x - vt within the window, its current capped by the cliff's resistor
-xm1 vdda x y vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xm1 vdda x y vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
 * footer
 xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -17,8 +17,8 @@ xds2 selb seld dvdd vss hold_inv
 * a cross-coupled nor pair keeps the vss and vshift switches from ever conducting
 * together, which would short the vshift tap for the overlap
 xdl1 lift liftb dvdd vss hold_inv
-xng lift lowd low dvdd vss hold_nor
-xns liftb highd high dvdd vss hold_nor
+xng lift highd low dvdd vss hold_nor
+xns liftb lowd high dvdd vss hold_nor
 xdg1 low lowb dvdd vss hold_inv
 xdg2 lowb lowd dvdd vss hold_inv
 xdh1 high highb dvdd vss hold_inv
@@ -26,8 +26,8 @@ xdh2 highb highd dvdd vss hold_inv
 
 * hold capacitor
 * two 8.7 um units, about 300 fF, twenty times the 15 fF that m1 and m2 put on x
-xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * track switch and its half-size dummy
 xmt y trkd top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26

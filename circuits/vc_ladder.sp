@@ -26,13 +26,13 @@ xru1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=19
 * threshold reference
 * a wide lvt diode at about 0.25 uA sits near the follower's gate-source drop and falls
 * about 0.9 mV/K with it, which is what keeps the orbit off the flat top when hot
-xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
 * divider from tap5 to the footer, twenty units of 100 kohm
 * vshift at 0.95 of tap5 and vref at 0.44, the median of y over the orbit. Hanging it a
 * fifth of the way up the string gives vshift a supply slope of 0.19, which keeps the map at
 * 0 C and 0.65 V out of its period-3 window
-xrd1 tap5 vshift vss sky130_fd_pr__res_high_po w=0.35 l=99
+xrd1 tap4 vshift vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd2 vshift div2 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd4 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=99
@@ -40,11 +40,11 @@ xrd5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd7 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd8 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd9 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=99
+xrd9a div8 vref vss sky130_fd_pr__res_high_po w=0.35 l=49
+xrd9b vref div9 vss sky130_fd_pr__res_high_po w=0.35 l=49
 xrd10 div9 div10 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd12a div11 vref vss sky130_fd_pr__res_high_po w=0.35 l=24
-xrd12b vref div12 vss sky130_fd_pr__res_high_po w=0.35 l=74
+xrd12 div11 div12 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd13 div12 div13 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd14 div13 div14 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd15 div14 div15 vss sky130_fd_pr__res_high_po w=0.35 l=99
@@ -87,7 +87,7 @@ xm4 pick3a pick3b cliff t3b t3d vss ladder_mux
 * vc replica
 * half of m2 and its resistor, loaded by half of m3, so m3 in the map carries twice the
 * replica's current at x = cliff
-xm2r vc cliff source2r vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xm2r vc cliff source2r vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.35 as=0.203 ad=0.203 ps=1.98 pd=1.98
 xrsr source2r foot vss sky130_fd_pr__res_high_po w=0.35 l=40
 xm3r vc vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -1,0 +1,61 @@
+# alfin-chaos
+
+SIGNOFF ?= signoff
+NGSPICE ?= ngspice
+IVERILOG ?= iverilog
+TCLSH ?= tclsh
+CONFIGS := $(wildcard signoff/*.toml)
+LOGIC := rtl/alfin_logic.sv rtl/alfin_cosim.sv
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: all build test tools-test logic-test signoff demo sweep-trim tools clean
+
+all: build
+
+tools:
+	@for tool in $(IVERILOG) vvp $(NGSPICE) $(TCLSH) $(SIGNOFF); do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is not installed" >&2; exit 1; }; \
+	done
+
+build: tools build/rtl/alfin_cosim.vvp
+
+build/rtl/alfin_cosim.vvp: $(LOGIC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -o $@ $(LOGIC)
+
+tools-test: tools
+	$(TCLSH) tests/tools/all.tcl
+
+logic-test: tools
+	bash tests/logic/run.sh
+
+# every configuration is run whole; the pending list is printed last
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	    code=$$?; cat build/$$(basename $$config .toml).signoff.log; \
+	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	    [ $$code -eq 0 ] || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+test: build tools-test logic-test signoff
+
+demo: build
+	$(SIGNOFF) sim signoff/alfin_chaos.toml whole --corner tt --samples 0 > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
+	@grep -E '^(t_ready_us|power_uw|first_bits) ' build/signoff/alfin_chaos.sim.whole/spec/whole/tt/command.log
+
+sweep-trim: build
+	@mkdir -p doc
+	@for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim signoff/alfin_chaos.toml mapdc --corner $$corner \
+	        --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 > build/sweep-trim.$$corner.log 2>&1 || exit 1; \
+	done
+	$(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim.$(corner).log) > doc/trim-sweep.md
+
+clean:
+	rm -rf build

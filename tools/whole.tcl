@@ -1,0 +1,70 @@
+#!/usr/bin/env tclsh
+
+proc fail {message} {
+    puts stderr "whole: $message"
+    exit 1
+}
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set; run this through signoff"
+    }
+}
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set logic [file join $root build rtl alfin_cosim.vvp]
+set bench [file join $root benches whole.sp]
+foreach path [list $logic $bench $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
+    if {![file isfile $path]} {
+        fail "$path: no such file (make build compiles the logic)"
+    }
+}
+if {[auto_execok ngspice] eq ""} {
+    fail "ngspice is not on PATH"
+}
+
+# d_cosim finds the logic and the includes relative to the run folder
+file copy -force $logic [file join $folder alfin_cosim.vvp]
+set channel [open [file join $folder .spiceinit] w]
+puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
+close $channel
+
+set channel [open $bench r]
+set lines [split [read $channel] \n]
+close $channel
+set body [join [lrange $lines 1 end] \n]
+
+# one run a seed: both holds at 0 V, then hold A at 0.45 V and hold B at 0.15 V
+cd $folder
+set figures {t_ready_us fail_seen early_bits power_uw}
+set files {}
+foreach seed {0 1} {
+    set deck whole_$seed.sp
+    set channel [open $deck w]
+    puts $channel "alfin-chaos whole circuit, seed $seed"
+    puts $channel ".include $env(SIGNOFF_HEADER)"
+    puts $channel ".include $env(SIGNOFF_NETLIST)"
+    puts $channel ".param seed_state = $seed"
+    puts $channel [string map [list whole.dat whole_$seed.dat] $body]
+    close $channel
+
+    if {[catch {exec ngspice -b $deck >& whole_$seed.log} message]} {
+        fail "seed $seed: ngspice failed, see [file join $folder whole_$seed.log]"
+    }
+    set channel [open whole_$seed.log r]
+    set log [read $channel]
+    close $channel
+    foreach figure $figures {
+        if {![regexp -line "^$figure\\s*=\\s*(\\S+)" $log - value]} {
+            fail "seed $seed: no $figure in [file join $folder whole_$seed.log]"
+        }
+        puts "$figure = $value"
+    }
+    lappend files [file join $folder whole_$seed.dat]
+}
+
+cd $root
+if {[catch {exec tclsh [file join $root tools bitstats.tcl] {*}$files} report]} {
+    fail "bitstats: $report"
+}
+puts $report
