@@ -52,10 +52,16 @@ demo: build
 sweep-trim: build
 	@mkdir -p doc
 	@for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim signoff/alfin_chaos.toml mapdc --corner $$corner \
-	        --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 > build/sweep-trim.$$corner.log 2>&1 || exit 1; \
+	    echo "== mapdc at $$corner, codes 0 to 15"; \
+	    $(SIGNOFF) sim signoff/alfin_chaos.toml mapdc --corner $$corner --out build/sweep-trim \
+	        --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 > build/sweep-trim.$$corner.log 2>&1 \
+	        || { tail -n 5 build/sweep-trim.$$corner.log; exit 1; }; \
 	done
-	$(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim.$(corner).log) > doc/trim-sweep.md
+	@{ echo "# Trim sweep"; echo; \
+	   echo "Written by make sweep-trim from signoff sim of the mapdc bench (schematic)."; echo; \
+	   $(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim.$(corner).log); \
+	 } > build/trim-sweep.md && mv build/trim-sweep.md doc/trim-sweep.md
+	@cat doc/trim-sweep.md
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 alfin-chaos latch offset
 
-.param vref=0.2 span=0.05 period=500n
+.param vref=0.22 span=0.05 period=500n
 .param t_low={10*period} t_top={300*period} t_high={590*period} t_stop={600*period}
 .csparam half={dvdd/2}
 .csparam t_low={t_low}
@@ -16,11 +16,11 @@ rclk clk_source clk 500
 * map output
 vramp drive 0 pwl(0 {vref-span} {t_low} {vref-span} {t_top} {vref+span} {t_high} {vref-span} {t_stop} {vref-span})
 xrmap drive inp 0 sky130_fd_pr__res_high_po w=0.35 l=300
-xcmap inp 0 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
+xcmap inp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * vref tap
 vtap tap_source 0 {vref}
-xrtap tap_source inn 0 sky130_fd_pr__res_high_po w=0.35 l=150
+xrtap tap_source inn 0 sky130_fd_pr__res_high_po w=0.35 l=490
 xctap inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 xdut inp inn clk q qb dvdd 0 latch

@@ -24,7 +24,13 @@ if wake_last gt 0.1
   quit 1
 end
 
+* a measure that finds nothing keeps its old value
+let isleep = 1
 meas tran isleep avg i(vvdda) from=25u to=30u
+if isleep gt 0.5
+  echo "error: no mean vdda current in sleep"
+  quit 1
+end
 let i_sleep_na = -1e9 * isleep
 print i_sleep_na
 .endc

@@ -3,8 +3,8 @@
 .subckt map_cell x y vc vdda wake vss
 
 * load
-* m3 sets the cliff with vc from the replica; the 370 kohm pull-up in parallel keeps the
-* flat top within a few mV of vdda and lets y slew up when m3 is starved at ss_cold
+* the 370 kohm pull-up sets the cliff's gain against the degeneration below, and m3, biased
+* from the replica, adds the 0.1 to 0.3 uA that places the cliff on the selected tap
 xm3 y vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xrl1 vdda load1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrl2 load1 load2 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -12,12 +12,12 @@ xrl3 load2 load3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrl4 load3 y vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * cliff
-* 19 kohm of degeneration sets the slope near 3 and caps the crowbar current at high x
+* 21 kohm of degeneration holds the slope near 3 and caps the crowbar current at high x;
+* 1.4 um keeps m1 and m2 to 8.5 fF on x with the hold switches, a twentieth of a hold
 xm2 y x source2 vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 xrs source2 foot vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * follower
-* wide enough to pull y to x - vt within the window, its current capped by the cliff's resistor
 xm1 vdda x y vss sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
 * footer

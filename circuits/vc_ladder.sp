@@ -24,14 +24,14 @@ xru2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=19
 xru1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * threshold reference
-* a wide lvt diode at about 0.25 uA sits near the follower's gate-source drop and falls
+* an lvt diode at the follower's current density sits near its gate-source drop and falls
 * about 0.9 mV/K with it, which is what keeps the orbit off the flat top when hot
 xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
-* divider from tap5 to the footer, twenty units of 100 kohm
-* vshift at 0.95 of tap5 and vref at 0.44, the median of y over the orbit. Hanging it a
-* fifth of the way up the string gives vshift a supply slope of 0.19, which keeps the map at
-* 0 C and 0.65 V out of its period-3 window
+* divider from tap4 to the footer, twenty units of 100 kohm
+* vshift sits at 0.95 of tap4 and vref at 0.55, between the fixed point and the vertex of
+* the map. Hanging the divider on tap4 rather than on the diode gives vshift a supply slope
+* of about 0.15, which keeps the map at 0 C and 0.65 V out of its period-3 window
 xrd1 tap4 vshift vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd2 vshift div2 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=99
@@ -40,9 +40,8 @@ xrd5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd7 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd8 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd9a div8 vref vss sky130_fd_pr__res_high_po w=0.35 l=49
-xrd9b vref div9 vss sky130_fd_pr__res_high_po w=0.35 l=49
-xrd10 div9 div10 vss sky130_fd_pr__res_high_po w=0.35 l=99
+xrd9 div8 vref vss sky130_fd_pr__res_high_po w=0.35 l=99
+xrd10 vref div10 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd12 div11 div12 vss sky130_fd_pr__res_high_po w=0.35 l=99
 xrd13 div12 div13 vss sky130_fd_pr__res_high_po w=0.35 l=99

@@ -45,7 +45,7 @@ foreach seed {0 1} {
     puts $channel ".include $env(SIGNOFF_HEADER)"
     puts $channel ".include $env(SIGNOFF_NETLIST)"
     puts $channel ".param seed_state = $seed"
-    puts $channel [string map [list whole.dat whole_$seed.dat] $body]
+    puts $channel [string map [list whole.dat whole_$seed.dat whole_map.dat whole_map_$seed.dat] $body]
     close $channel
 
     if {[catch {exec ngspice -b $deck >& whole_$seed.log} message]} {
