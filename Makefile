@@ -49,13 +49,16 @@ demo: build
 	$(SIGNOFF) sim signoff/alfin_chaos.toml whole --corner tt --samples 0 > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
 	@grep -E '^(t_ready_us|power_uw|first_bits) ' build/signoff/alfin_chaos.sim.whole/spec/whole/tt/command.log
 
+# signoff sim exits 1 when a row is missed, as some codes must be, so a finished sweep is
+# told by its last line
 sweep-trim: build
 	@mkdir -p doc
 	@for corner in $(CORNERS); do \
 	    echo "== mapdc at $$corner, codes 0 to 15"; \
 	    $(SIGNOFF) sim signoff/alfin_chaos.toml mapdc --corner $$corner --out build/sweep-trim \
-	        --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 > build/sweep-trim.$$corner.log 2>&1 \
-	        || { tail -n 5 build/sweep-trim.$$corner.log; exit 1; }; \
+	        --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 > build/sweep-trim.$$corner.log 2>&1; \
+	    tail -n 1 build/sweep-trim.$$corner.log | grep -q '^Not a sign-off' \
+	        || { echo "make: signoff sim stopped at $$corner" >&2; tail -n 5 build/sweep-trim.$$corner.log; exit 1; }; \
 	done
 	@{ echo "# Trim sweep"; echo; \
 	   echo "Written by make sweep-trim from signoff sim of the mapdc bench (schematic)."; echo; \

@@ -1,5 +1,3 @@
-* analog top
-
 .subckt alfin_chaos vdda dvdd vss enable clk t0 t1 t2 t3
 + enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b lclk q
 

@@ -1,5 +1,3 @@
-* map cell closed through the hold pair
-
 .subckt chaos_core x y vc vshift vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss
 xmap x y vc vdda wake vss map_cell
 xhold y x vshift trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss th_pair

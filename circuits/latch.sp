@@ -1,6 +1,7 @@
 .subckt latch inp inn clk q qb dvdd vss
 
 * clock buffer
+* two long-channel inverters set the 2 to 5 ns from clk to the tail, 2.8 ns at tt
 xd1p delay1 clk dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xd1n delay1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xd2p delay2 delay1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
@@ -18,11 +19,13 @@ xcsamplep samplep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xcsamplen samplen vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * tail and input pair
+* 5/1 um pfet_01v8 inputs, 5 um^2 a device, for about 6 mV of offset sigma
 xtail tail rst dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xin1 midn samplep tail dvdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xin2 midp samplen tail dvdd sky130_fd_pr__pfet_01v8 w=5 l=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 
 * regeneration
+* l = 0.5 um for matching, since the regeneration pair adds to the offset
 xcp1 outn outp midn dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcp2 outp outn midp dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcn1 outn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58

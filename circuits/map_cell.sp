@@ -1,5 +1,3 @@
-* three-slope map cell
-
 .subckt map_cell x y vc vdda wake vss
 
 * load

@@ -1,5 +1,3 @@
-* ping-pong track-and-hold pair with bottom-plate lift
-
 .subckt th_pair y x vshift trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss
 xa y x vshift trk_a sel_a lift_a dvdd vss hold
 xb y x vshift trk_b sel_b lift_b dvdd vss hold
@@ -25,7 +23,7 @@ xdh1 high highb dvdd vss hold_inv
 xdh2 highb highd dvdd vss hold_inv
 
 * hold capacitor
-* two 8.7 um units, about 300 fF, twenty times the 15 fF that m1 and m2 put on x
+* two 7 um units, about 200 fF, 23 times the 8.5 fF that the map cell and switches put on x
 xc1 top bottom sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xc2 top bottom sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
@@ -34,7 +32,7 @@ xmt y trkd top vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=
 xmtd top trkb top vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * select gate
-* the top plate reaches vdda + vshift, about 0.95 V, where the nfet alone has under 0.5 V of
+* the top plate reaches vdda + vshift, up to 1.1 V, where the nfet alone has under 0.5 V of
 * drive at 1.62 V, so a pfet carries the upper half
 xmsn top seld x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmsp top selb x dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42

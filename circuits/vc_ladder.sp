@@ -1,5 +1,3 @@
-* bias ladder: trimmed cliff tap and vc replica, vshift and vref
-
 .subckt vc_ladder vdda wake t0 t1 t2 t3 vc vshift vref dvdd vss
 
 * string from vdda down to the diode, 0.45 uA at tt

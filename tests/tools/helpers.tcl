@@ -149,5 +149,6 @@ proc planted_copy {tool patchName} {
     }
     set folder [file join $::scratchDir planted]
     file mkdir $folder
+    file copy -force [file join $::root tools table.tcl] $folder
     return [write_text [file join $folder [file rootname $patchName].tcl] $source]
 }

@@ -101,7 +101,8 @@ the orbit hardly merge. These rows wait on the map shape above.
 
 ### Map figures
 
-From `signoff run` (mapdc, code 8 at tt, 10 at ss_cold and ff_hot):
+From `signoff run` (mapdc, code 8 at tt, 10 at ss_cold and ff_hot, before the ss code moved
+to 15):
 
 | corner | temperature | vdda | slope | fixed margin (mV) | range margin (mV) | shortest cycle |
 |---|---|---|---|---|---|---|
@@ -120,8 +121,19 @@ From `signoff run` (mapdc, code 8 at tt, 10 at ss_cold and ff_hot):
 
 ### Chaotic window in trim codes
 
-`make sweep-trim` writes the codes that meet every map row at each corner and at 0 and 70 C
-to `doc/trim-sweep.md`. The codes chosen are 8 at tt and 10 at ss and ff.
+`make sweep-trim` (schematic, 2026-12-25) ran the map bench at the 16 codes on each corner at
+0 and 70 C and 0.55 and 0.65 V, and wrote the codes that meet every map row, with no cycle of
+8 or less, to `doc/trim-sweep.md`:
+
+| corner | 0 C, 0.55 V | 0 C, 0.65 V | 70 C, 0.55 V | 70 C, 0.65 V |
+|---|---|---|---|---|
+| tt | 0 to 15 | 0 to 15 | none | 0, 1, 5 to 15 |
+| ss_cold | none | 15 | none | 0 to 15 |
+| ff_hot | 0 to 15 | 0 to 15 | none | 7 to 13 |
+
+The codes chosen are 8 at tt, 15 at ss and 10 at ff, in the middle of each window where
+there is one. The window is wide because the code barely moves the map (see above), and it is
+empty where the map shape itself misses.
 
 ### Orbit power at tt
 
