@@ -1,5 +1,3 @@
-# alfin-chaos
-
 SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
@@ -27,7 +25,10 @@ tools-test: tools
 	$(TCLSH) tests/tools/all.tcl
 
 logic-test: tools
-	bash tests/logic/run.sh
+	@mkdir -p build
+	@bash tests/logic/run.sh > build/logic-test.log; status=$$?; cat build/logic-test.log; \
+	    [ $$status -eq 0 ] && grep -qx 'failures = 0' build/logic-test.log \
+	        && grep -qx 'unknown_outputs = 0' build/logic-test.log
 
 # every configuration is run whole; the pending list is printed last
 signoff: build

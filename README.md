@@ -43,8 +43,8 @@ carried to bulk nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um and 0.55 to 0.65 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/alfin_chaos.toml` of 2026-12-25 on the
-schematics (no block is drawn yet), unless the row names another run. Rows that are not met
+Every figure below comes from `.ci/run` on a clean clone of 2026-12-25, which runs
+`signoff run signoff/alfin_chaos.toml` on the schematics (no block is drawn yet). Rows that are not met
 are listed with their reasons in `signoff/pending`.
 
 | figure | limit | result | corner |
@@ -56,15 +56,17 @@ are listed with their reasons in `signoff/pending`.
 | analog rail power, running | at most 4 uW | 1.56 uW | tt |
 | analog rail sleep current | at most 50 nA | 0.098 nA | ff_hot |
 | comparator offset sigma | at most 10 mV | 5.91 mV | tt, 30 mismatch samples |
-| map cliff slope | at least 1.5 | 2.83 to 3.65 | 3 corners at 0/70 C, 0.55/0.65 V |
-| fixed point inside the cliff | at least 0 mV | 32.1 to 44.2 mV | same 12 points |
-| hold range margin | at least 0 mV | -15.6 to 40.6 mV, missed at 4 points | same 12 points |
+| map cliff slope | at least 1.5 | 2.83 to 3.63 | 3 corners at 0/70 C, 0.55/0.65 V |
+| fixed point inside the cliff | at least 0 mV | 32.1 to 44.7 mV | same 12 points |
+| hold range margin | at least 0 mV | -16.6 to 40.6 mV, missed at 4 points | same 12 points |
+| map cycles of period 8 or less | none | none at 9 points, period 4 or 8 at 70 C 0.55 V | same 12 points |
 | logic testbench and reset test | no failure, no unknown | 27 cases, 0 failures, 0 unknown | Icarus |
 | whole circuit at ss_cold and ff_hot | ready, no fail | ready never rises on 3 of 4 seeds | not met |
 | whole circuit over mismatch | 8 samples | 5 of 8 met, 3 raise fail after ready | not met |
 
-The model, the drawn core, the logic flow, the planted faults and the datasheet are not built
-yet.
+The bits at tt meet the rows but mostly alternate, with a 00 every 4 to 8 bits, so they carry
+far less than one bit of entropy each; the design notes give the cause. The model, the drawn
+core, the logic flow, the layout and model faults and the datasheet are not built yet.
 
 ## Use
 

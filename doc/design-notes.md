@@ -2,8 +2,9 @@
 
 These notes keep each design failure met so far with its cause and fix, each attempt at a
 missed limit, and the figures that the specification asks to be recorded. Runs named
-`signoff run` are the whole run of `signoff/alfin_chaos.toml`; runs named `signoff sim` are
-single benches. Scratch sweeps, made outside the project with throwaway decks, are named as
+`.ci/run` are the CI script on a clean clone, which runs `signoff run signoff/alfin_chaos.toml`;
+runs named `signoff run` are that command run by hand, and runs named `signoff sim` single
+benches. Scratch sweeps, made outside the project with throwaway decks, are named as
 such and were not kept. All figures are schematic.
 
 ## Map cell and bias
@@ -68,8 +69,8 @@ is left for the next round of the map.
 ## Missed limit: hold range margin
 
 `map_range` is missed at 70 C and 0.55 V on every corner and at ss_cold 0 C 0.55 V, best
-figure -15.6 mV (ss_cold 70 C 0.55 V, `signoff run`). The same points lock into short cycles
-(`map_no_short_period`). The margin is g(M) - x* there, the condition that the two bands of
+figure -16.6 mV (ss_cold 70 C 0.55 V, `.ci/run`). The points at 70 C and 0.55 V also lock into
+short cycles (`map_no_short_period`). The margin is g(M) - x* there, the condition that the two bands of
 the orbit merge. At the three whole-circuit corners the best margin over any vshift is +19 mV
 (tt), +16 mV (ss_cold) and +13 mV (ff_hot) (scratch sweep of vshift on the map's DC curve), so
 the map shape, not the bias, sets the limit: the vertex between cliff and follower is rounded
@@ -91,8 +92,11 @@ over about 60 mV as M1 turns on, and the cliff flattens at 70 C and 0.55 V.
 ## Missed rows of the whole circuit at ss_cold, ff_hot and over mismatch
 
 At ss_cold the seed from 0 V reaches ready at 35.75 us and later raises fail, and the other
-seed never reaches ready; at ff_hot neither does (`signoff run`). In 3 of the 8 mismatch
-samples at tt the online test raises fail after ready. In each case the bits mostly
+seed never reaches ready; at ff_hot neither does (`.ci/run`). In 3 of the 8 mismatch samples at
+tt the online test raises fail after ready. Even at tt, where every row is met, the bits
+mostly alternate with a 00 every 4 to 8 bits (first 64 bits of the seed from 0 V:
+0101010100010101000101010001010100010101000101010101000101010001), so they carry far less
+than one bit of entropy each. In each case the bits mostly
 alternate, because the range margin of the map at that point is a few millivolts (-2 mV at
 ss_cold 0 C 0.55 V and +1 mV at ff_hot 70 C 0.65 V at the typical code) and the two bands of
 the orbit hardly merge. These rows wait on the map shape above.
@@ -101,23 +105,22 @@ the orbit hardly merge. These rows wait on the map shape above.
 
 ### Map figures
 
-From `signoff run` (mapdc, code 8 at tt, 10 at ss_cold and ff_hot, before the ss code moved
-to 15):
+From `.ci/run` on a clean clone (mapdc, code 8 at tt, 15 at ss_cold, 10 at ff_hot):
 
-| corner | temperature | vdda | slope | fixed margin (mV) | range margin (mV) | shortest cycle |
-|---|---|---|---|---|---|---|
-| tt | 0 C | 0.55 V | 3.19 | 40.9 | 7.5 | none |
-| tt | 0 C | 0.65 V | 3.63 | 33.9 | 40.6 | none |
-| tt | 70 C | 0.55 V | 2.85 | 41.2 | -11.5 | 8 |
-| tt | 70 C | 0.65 V | 3.27 | 35.0 | 8.8 | none |
-| ss_cold | 0 C | 0.55 V | 3.24 | 42.9 | -8.7 | none |
-| ss_cold | 0 C | 0.65 V | 3.65 | 36.8 | 31.5 | 3 |
-| ss_cold | 70 C | 0.55 V | 2.84 | 44.2 | -15.6 | 4 |
-| ss_cold | 70 C | 0.65 V | 3.27 | 38.0 | 16.1 | none |
-| ff_hot | 0 C | 0.55 V | 3.20 | 37.9 | 10.6 | none |
-| ff_hot | 0 C | 0.65 V | 3.57 | 32.1 | 30.2 | none |
-| ff_hot | 70 C | 0.55 V | 2.83 | 39.1 | -11.5 | 8 |
-| ff_hot | 70 C | 0.65 V | 3.17 | 33.8 | 1.7 | none |
+| corner | temperature | vdda | slope | fixed margin (mV) | range margin (mV) | shortest cycle | orbit current (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 C | 0.55 V | 3.19 | 40.9 | 7.5 | none | 2.19 |
+| tt | 0 C | 0.65 V | 3.63 | 33.9 | 40.6 | none | 2.94 |
+| tt | 70 C | 0.55 V | 2.85 | 41.2 | -11.5 | 8 | 2.08 |
+| tt | 70 C | 0.65 V | 3.27 | 35.0 | 8.8 | none | 2.46 |
+| ss_cold | 0 C | 0.55 V | 3.23 | 43.2 | -9.8 | none | 2.15 |
+| ss_cold | 0 C | 0.65 V | 3.61 | 37.3 | 27.0 | none | 3.35 |
+| ss_cold | 70 C | 0.55 V | 2.87 | 44.7 | -16.6 | 4 | 2.04 |
+| ss_cold | 70 C | 0.65 V | 3.23 | 39.1 | 15.7 | none | 2.79 |
+| ff_hot | 0 C | 0.55 V | 3.20 | 37.9 | 10.6 | none | 2.54 |
+| ff_hot | 0 C | 0.65 V | 3.57 | 32.1 | 30.2 | none | 3.33 |
+| ff_hot | 70 C | 0.55 V | 2.83 | 39.1 | -11.5 | 8 | 2.56 |
+| ff_hot | 70 C | 0.65 V | 3.17 | 33.8 | 1.7 | none | 3.19 |
 
 ### Chaotic window in trim codes
 
@@ -137,12 +140,12 @@ empty where the map shape itself misses.
 
 ### Orbit power at tt
 
-The mean VDDA power over the 128 iterations after ready is 1.56 uW at tt, both seeds
-(`signoff run`, whole). The map cell's own current, weighted over 10,000 iterations of its DC
-curve, is 2.2 uA at 0 C 0.55 V, 2.9 uA at 0 C 0.65 V, 2.1 uA at 70 C 0.55 V and 2.5 uA at 70 C
-0.65 V (`signoff run`, mapdc `orbit_current_ua`), and the ladder with its replica draws 0.36
-to 0.72 uA.
+The mean VDDA power over the 128 iterations after ready is 1.56 and 1.55 uW at tt for the
+two seeds (`.ci/run`, whole). The map cell's own current, weighted over 10,000 iterations of
+its DC curve, is in the table above (`orbit_current_ua`), 2.1 to 2.9 uA at tt, and the ladder
+with its replica draws 0.36 to 0.72 uA at tt (`signoff run`, mapdc).
 
 ### CI time
 
-`signoff run signoff/alfin_chaos.toml` took 603 s on 8 cores. The time of `.ci/run` is below.
+`make test` in `.ci/run`, on a clean clone with an empty HOME, took 606 s on 8 cores; the
+signoff run in it took 563 s for the benches and 31 s for the two planted faults.
