@@ -1,6 +1,6 @@
 .subckt vc_ladder vdda wake t0 t1 t2 t3 vc vshift vref dvdd vss
 
-* string from vdda down to the diode, 0.45 uA at tt
+* string from vdda down to the diode, about 0.4 uA at tt
 * the taps sit a fixed share of (vdda - vdiode) above the diode, so the cliff follows the
 * follower's threshold over process and temperature as well as the supply
 xrtop1 vdda top1 vss sky130_fd_pr__res_high_po w=0.35 l=99
@@ -22,8 +22,8 @@ xru2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=19
 xru1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=19
 
 * threshold reference
-* an lvt diode at the follower's current density sits near its gate-source drop and falls
-* about 0.9 mV/K with it, which is what keeps the orbit off the flat top when hot
+* an lvt diode at about 0.3 uA sits near the follower's gate-source drop and falls about
+* 0.75 mV/K as it does, so vshift and the taps follow the follower over temperature
 xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
 * divider from tap4 to the footer, twenty units of 100 kohm

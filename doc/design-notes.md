@@ -21,8 +21,8 @@ The first ladder took vshift as a fixed fraction of VDDA. A scratch sweep of the
 tap and the vshift fraction (tap 40/64 to 57/64 of VDDA, vshift 0.40 to 0.79 of VDDA, 15
 process, supply and temperature points) found no pair that was chaotic at all four supply and
 temperature ends of any one process corner. The window in vshift moves about -0.6 mV/K and
-does not scale with VDDA. The fix was the diode reference: an lvt diode at the follower's
-current density, 5.6/0.35, falls about 0.9 mV/K with the follower. With vshift hung from it
+does not scale with VDDA. The fix was the diode reference: an lvt diode, 5.6/0.35 at about
+0.3 uA, falls about 0.75 mV/K, as the follower's gate-source drop does. With vshift hung from it
 the map was chaotic at every point but 0 C and 0.65 V, where a period-3 window sat. Hanging the
 divider on tap4 instead of the diode gave vshift the supply slope that moved that point out of
 the window.
@@ -70,8 +70,8 @@ is left for the next round of the map.
 
 `map_range` is missed at 70 C and 0.55 V on every corner and at ss_cold 0 C 0.55 V, best
 figure -16.6 mV (ss_cold 70 C 0.55 V, `.ci/run`). The points at 70 C and 0.55 V also lock into
-short cycles (`map_no_short_period`). The margin is g(M) - x* there, the condition that the two bands of
-the orbit merge. At the three whole-circuit corners the best margin over any vshift is +19 mV
+short cycles (`map_no_short_period`). The margin is g(M) - x* there, the condition that the
+two bands of the orbit merge. At the three whole-circuit corners the best margin over any vshift is +19 mV
 (tt), +16 mV (ss_cold) and +13 mV (ff_hot) (scratch sweep of vshift on the map's DC curve), so
 the map shape, not the bias, sets the limit: the vertex between cliff and follower is rounded
 over about 60 mV as M1 turns on, and the cliff flattens at 70 C and 0.55 V.
@@ -147,5 +147,6 @@ with its replica draws 0.36 to 0.72 uA at tt (`signoff run`, mapdc).
 
 ### CI time
 
-`make test` in `.ci/run`, on a clean clone with an empty HOME, took 606 s on 8 cores; the
-signoff run in it took 563 s for the benches and 31 s for the two planted faults.
+`.ci/run` on a clean clone with an empty HOME took 665 s on 8 cores, against an aim of 30
+minutes; the signoff run in it took 615 s for the benches and 29 s for the two planted
+faults.
