@@ -456,8 +456,14 @@ module alfin_logic_tb;
         pattern_bits = bits;
         pattern_length = length;
         wake_after(300.0);
+        finish_window_case(name, expected, passes, "pattern");
+    endtask
+
+    // the start-up test has seen the window: it must match, and ready or fail must follow
+    task automatic finish_window_case(string name, logic [WINDOW-1:0] expected, logic passes,
+                                      string source_name);
         repeat (WAIT_CLOCKS) @(posedge clk);
-        check(startup_window === expected, "start-up window differs from the pattern");
+        check(startup_window === expected, {"start-up window differs from the ", source_name});
         if (passes) begin
             check_startup();
             go_to_sleep(1);
@@ -479,14 +485,7 @@ module alfin_logic_tb;
         script_window = 0;
         noise = 32'h2545f491;
         wake_after(50.0);
-        repeat (WAIT_CLOCKS) @(posedge clk);
-        check(startup_window === bits, "start-up window differs from the script");
-        if (passes) begin
-            check_startup();
-            go_to_sleep(1);
-        end else
-            check_rejected(name);
-        end_case();
+        finish_window_case(name, bits, passes, "script");
     endtask
 
     // a run of ones in random surroundings
