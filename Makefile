@@ -2,24 +2,44 @@ SIGNOFF ?= signoff
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
 TCLSH ?= tclsh
+MAGIC ?= magic
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LOGIC := rtl/alfin_logic.sv rtl/alfin_cosim.sv
 CORNERS := tt ss_cold ff_hot
+# parallel simulations for the long sweeps; empty leaves signoff's own default
+JOBS ?=
 
-.PHONY: all build test tools-test logic-test signoff demo sweep-trim tools clean
+.PHONY: all build layout test tools-test logic-test signoff demo sweep-trim crossings tools clean
 
 all: build
 
 tools:
-	@for tool in $(IVERILOG) vvp $(NGSPICE) $(TCLSH) $(SIGNOFF); do \
+	@for tool in $(IVERILOG) vvp $(NGSPICE) $(TCLSH) $(MAGIC) $(SIGNOFF); do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "make: $$tool is not installed" >&2; exit 1; }; \
 	done
 
-build: tools build/rtl/alfin_cosim.vvp
+build: tools build/rtl/alfin_cosim.vvp layout
 
 build/rtl/alfin_cosim.vvp: $(LOGIC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $(LOGIC)
+
+# magic goes on after an error in the script, so the log is searched as well
+layout: build/layout/chaos_core.gds
+
+build/layout/chaos_core.gds: layout/chaos_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/chaos_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	    if [ ! -s $@ ] || grep -q '^Error' build/layout/magic.log; then \
+	        cat build/layout/magic.log; rm -f $@; echo "make: the layout script failed" >&2; exit 1; \
+	    fi
+	@grep '^chaos_core size' build/layout/magic.log
+
+doc/chaos_core_layout.png: build/layout/chaos_core.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@
 
 tools-test: tools
 	$(TCLSH) tests/tools/all.tcl
@@ -47,23 +67,24 @@ signoff: build
 test: build tools-test logic-test signoff
 
 demo: build
-	$(SIGNOFF) sim signoff/alfin_chaos.toml whole --corner tt --samples 0 > build/demo.log 2>&1 || { cat build/demo.log; exit 1; }
-	@grep -E '^(t_ready_us|power_uw|first_bits) ' build/signoff/alfin_chaos.sim.whole/spec/whole/tt/command.log
+	@$(TCLSH) tools/demo.tcl
 
 # signoff sim exits 1 when a row is missed, as some codes must be, so a finished sweep is
-# told by its last line
+# told by its last line; each corner keeps its own folder and table of row values
 sweep-trim: build
 	@mkdir -p doc
 	@for corner in $(CORNERS); do \
-	    echo "== mapdc at $$corner, codes 0 to 15"; \
-	    $(SIGNOFF) sim signoff/alfin_chaos.toml mapdc --corner $$corner --out build/sweep-trim \
-	        --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 > build/sweep-trim.$$corner.log 2>&1; \
+	    echo "== mapdc at $$corner, codes 0 to 15, 64 runs"; \
+	    $(SIGNOFF) sim signoff/alfin_chaos.toml mapdc --corner $$corner --out build/sweep-trim/$$corner \
+	        $(if $(JOBS),-j $(JOBS)) --at trim_code=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15 \
+	        > build/sweep-trim.$$corner.log 2>&1; \
 	    tail -n 1 build/sweep-trim.$$corner.log | grep -q '^Not a sign-off' \
 	        || { echo "make: signoff sim stopped at $$corner" >&2; tail -n 5 build/sweep-trim.$$corner.log; exit 1; }; \
 	done
 	@{ echo "# Trim sweep"; echo; \
-	   echo "Written by make sweep-trim from signoff sim of the mapdc bench (schematic)."; echo; \
-	   $(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim.$(corner).log); \
+	   echo "Written by make sweep-trim (tools/trimtable.tcl) from signoff sim of the mapdc bench on the"; \
+	   echo "schematics, at the 16 trim codes on every corner and point of the map rows."; echo; \
+	   $(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim/$(corner)/spec/values.csv); \
 	 } > build/trim-sweep.md && mv build/trim-sweep.md doc/trim-sweep.md
 	@cat doc/trim-sweep.md
 

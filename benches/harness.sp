@@ -30,15 +30,15 @@ rt2 t2_source t2 10k
 rt3 t3_source t3 10k
 
 xchip vdda dvdd 0 enable clk t0 t1 t2 t3 enable_logic clk_logic
-+ wake trk_a trk_b sel_a sel_b lift_a lift_b lclk q alfin_chaos
++ wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk q alfin_chaos
 
 * logic
 ain [clk_logic enable_logic q] [clk_d enable_d q_d] to_logic
 .model to_logic adc_bridge in_low={dvdd / 2} in_high={dvdd / 2} rise_delay=20p fall_delay=20p
 alogic [clk_d enable_d q_d]
-+ [wake_d trk_a_d trk_b_d sel_a_d sel_b_d lift_a_d lift_b_d lclk_d bit_d ready_d fail_d] logic_model
-aout [wake_d trk_a_d trk_b_d sel_a_d sel_b_d lift_a_d lift_b_d lclk_d bit_d ready_d fail_d]
-+ [wake_out trk_a_out trk_b_out sel_a_out sel_b_out lift_a_out lift_b_out lclk_out bit ready fail]
++ [wake_d trk_a_d trk_b_d sel_a_d sel_b_d lift_a_d lift_b_d preset_d lclk_d bit_d ready_d fail_d] logic_model
+aout [wake_d trk_a_d trk_b_d sel_a_d sel_b_d lift_a_d lift_b_d preset_d lclk_d bit_d ready_d fail_d]
++ [wake_out trk_a_out trk_b_out sel_a_out sel_b_out lift_a_out lift_b_out preset_out lclk_out bit ready fail]
 + from_logic
 .model from_logic dac_bridge out_low=0 out_high={dvdd} out_undef={dvdd / 2} t_rise=0.3n t_fall=0.3n
 
@@ -50,4 +50,5 @@ rsel_a sel_a_out sel_a 2k
 rsel_b sel_b_out sel_b 2k
 rlift_a lift_a_out lift_a 2k
 rlift_b lift_b_out lift_b 2k
+rpreset preset_out preset 2k
 rlclk lclk_out lclk 2k

@@ -1,8 +1,9 @@
-alfin-chaos map curve
+alfin-chaos map curve and loop map
 
 .include circuits/chaos_core.sp
 .include benches/trim.sp
 .csparam vdda_volts = {vdd}
+.csparam dvdd_volts = {dvdd}
 
 * supplies
 * the core has its own vdda source so that its current is the map cell's alone
@@ -17,29 +18,155 @@ vt0 t0 0 {dvdd * (trim_code - 2 * floor(trim_code / 2))}
 vt1 t1 0 {dvdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
 vt2 t2 0 {dvdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
 vt3 t3 0 {dvdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+xladder vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd 0 vc_ladder
 
-* core with every switch open, y loaded by the tracking hold's switch and the slicer
-vx x 0 0
-vopen open 0 0
-xcore x y vc vshift vdda_core wake open open open open open open dvdd 0 chaos_core
-xladder vdda wake t0 t1 t2 t3 vc vshift vref dvdd 0 vc_ladder
-xslicer y vref open q qb dvdd 0 latch
+* core
+* for the curve x is swept from a source through a switch that opens 1 ns into the transient.
+* In each 1.25 us period of the transient both holds are preset to the next of 17 levels across
+* the hold range, then hold A drives x for one window while hold B tracks y, then B drives x
+* while A tracks; the switch drives are the logic's, with its output drive
+vx x_drive 0 dc 0 ac 1
+vconnect connect 0 pwl(0 1 1n 1 2n 0)
+sx x x_drive connect 0 sweep_switch
+.model sweep_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+.param period = 1.25u
+.param levels = 17
+.param level0 = 0.02
+.param rise = {(vdd - 0.03) / (levels - 1)}
+vpre preset_level 0 pwl(0 {level0}
++ {1 * period} {level0 + 0 * rise} {1 * period + 20n} {level0 + 1 * rise}
++ {2 * period} {level0 + 1 * rise} {2 * period + 20n} {level0 + 2 * rise}
++ {3 * period} {level0 + 2 * rise} {3 * period + 20n} {level0 + 3 * rise}
++ {4 * period} {level0 + 3 * rise} {4 * period + 20n} {level0 + 4 * rise}
++ {5 * period} {level0 + 4 * rise} {5 * period + 20n} {level0 + 5 * rise}
++ {6 * period} {level0 + 5 * rise} {6 * period + 20n} {level0 + 6 * rise}
++ {7 * period} {level0 + 6 * rise} {7 * period + 20n} {level0 + 7 * rise}
++ {8 * period} {level0 + 7 * rise} {8 * period + 20n} {level0 + 8 * rise}
++ {9 * period} {level0 + 8 * rise} {9 * period + 20n} {level0 + 9 * rise}
++ {10 * period} {level0 + 9 * rise} {10 * period + 20n} {level0 + 10 * rise}
++ {11 * period} {level0 + 10 * rise} {11 * period + 20n} {level0 + 11 * rise}
++ {12 * period} {level0 + 11 * rise} {12 * period + 20n} {level0 + 12 * rise}
++ {13 * period} {level0 + 12 * rise} {13 * period + 20n} {level0 + 13 * rise}
++ {14 * period} {level0 + 13 * rise} {14 * period + 20n} {level0 + 14 * rise}
++ {15 * period} {level0 + 14 * rise} {15 * period + 20n} {level0 + 15 * rise}
++ {16 * period} {level0 + 15 * rise} {16 * period + 20n} {level0 + 16 * rise})
+xcore x y vc vshift preset_level preset vdda_core wake trk_a trk_b sel_a sel_b lift_a lift_b
++ dvdd 0 chaos_core
+xslicer y vref lclk q qb dvdd 0 latch
+vpreset preset_drive 0 pulse({dvdd} 0 400n 1n 1n 848n {period})
+vsel_a sel_a_drive 0 pulse(0 {dvdd} 450n 1n 1n 249n {period})
+vlift_a lift_a_drive 0 pulse(0 {dvdd} 450n 1n 1n 499n {period})
+vtrk_b trk_b_drive 0 pulse(0 {dvdd} 450n 1n 1n 249n {period})
+vsel_b sel_b_drive 0 pulse(0 {dvdd} 950n 1n 1n 249n {period})
+vlift_b lift_b_drive 0 pulse(0 {dvdd} 950n 1n 1n 298n {period})
+vtrk_a trk_a_drive 0 pulse(0 {dvdd} 950n 1n 1n 249n {period})
+vlclk lclk_drive 0 pulse(0 {dvdd} 700n 1n 1n 249n 500n)
+rpreset preset_drive preset 2k
+rsel_a sel_a_drive sel_a 2k
+rlift_a lift_a_drive lift_a 2k
+rtrk_b trk_b_drive trk_b 2k
+rsel_b sel_b_drive sel_b 2k
+rlift_b lift_b_drive lift_b 2k
+rtrk_a trk_a_drive trk_a 2k
+rlclk lclk_drive lclk 2k
+.csparam step_period = {period}
+.csparam step_count = {levels}
+.csparam step_stop = {levels * period}
 
 .control
 set wr_singlescale
 set wr_vecnames
+set num_threads=1
+
+* taps
 op
-let top = ceil(1000 * (vdda_volts + v(vshift))) / 1000
-dc vx 0 $&top 0.001
-let g = v(y) + v(vshift)
-wrdata mapdc.dat g i(vcore)
-let vshift_v = v(vshift)[0]
-let vc_v = v(vc)[0]
-let vref_v = v(vref)[0]
-let cliff_v = v(xladder.cliff)[0]
-print vshift_v vc_v vref_v cliff_v
-op
+set taps = $curplot
+let vshift_v = v(vshift)
+let vref_v = v(vref)
+let vstart_v = v(vstart)
+let vc_v = v(vc)
+let cliff_v = v(xladder.cliff)
 let iladder_ua = -1e6 * i(vladder)
-print iladder_ua
+print vshift_v vc_v vref_v vstart_v cliff_v iladder_ua
+
+* map curve
+save v(x) v(y) i(vcore)
+let top = ceil(1000 * (2 * vdda_volts + vshift_v)) / 1000
+dc vx 0 $&top 0.001
+set curve = $curplot
+let vshift_v = {$taps}.vshift_v
+let vref_v = {$taps}.vref_v
+let g = 2 * v(y) + vshift_v
+let i_core = i(vcore)
+let y_dc = v(y)
+wrdata mapdc.dat g i_core y_dc
+meas dc x_fixed when g=v(x) cross=1
+
+* hold noise at the fixed point; an estimate, and a high one, since y carries only the switches
+* and the slicer here rather than the tracking hold
+alter vx dc = $&x_fixed
+save all
+noise v(y) vx dec 20 1k 10g
+set noise = $curplot
+setplot $curve
+let noise_v = 2 * {$noise}.onoise_total
+print noise_v
+
+* one step from each preset level
+* a failed measure leaves the sentinel, which the fit rejects
+save v(x) v(y)
+tran 2n $&step_stop
+set step = $curplot
+setplot $curve
+let x_start = vector(step_count) * 0 + 1e301
+let y_held = x_start
+let x_next = x_start
+let y_end = x_start
+let y_settled = x_start
+let k = 0
+while k < step_count
+  let t_start = k * step_period + 690n
+  let t_held = k * step_period + 699n
+  let t_next = k * step_period + 1190n
+  let t_end = k * step_period + 1199n
+  set t_start = "$&t_start"
+  set t_held = "$&t_held"
+  set t_next = "$&t_next"
+  set t_end = "$&t_end"
+  setplot $step
+  unlet xs_at yh_at xn_at ye_at
+  meas tran xs_at find v(x) at=$t_start
+  meas tran yh_at find v(y) at=$t_held
+  meas tran xn_at find v(x) at=$t_next
+  meas tran ye_at find v(y) at=$t_end
+  setplot $curve
+  let x_start[k] = {$step}.xs_at
+  let y_held[k] = {$step}.yh_at
+  let x_next[k] = {$step}.xn_at
+  let y_end[k] = {$step}.ye_at
+  let x_settled = {$step}.xn_at
+  unlet yd_at
+  meas dc yd_at find y_dc at=$&x_settled
+  let y_settled[k] = yd_at
+  let k = k + 1
+end
+
+setplot new
+let x_start = {$curve}.x_start
+let y_held = {$curve}.y_held
+let x_next = {$curve}.x_next
+setscale x_start
+wrdata onestep.dat y_held x_next
+setplot new
+let y_end = {$curve}.y_end
+let y_dc = {$curve}.y_settled
+setscale y_end
+wrdata settle.dat y_dc
+setplot new
+let vshift = {$curve}.vshift_v
+let vref = {$curve}.vref_v
+let noise_v = {$curve}.noise_v
+setscale vshift
+wrdata bias.dat vref noise_v
 .endc
 .end

@@ -34,6 +34,7 @@ aq [q qb] [bit bitb] tologic
 .tran 1n {t_stop}
 
 .control
+set num_threads=1
 save v(drive) v(tap_source) v(q) v(clk) v(xdut.rst) i(vdvdd)
 run
 
@@ -42,13 +43,13 @@ let t_up = -1
 let t_down = -1
 meas tran t_up when v(q)=$&half rise=1 td=$&t_low
 meas tran t_down when v(q)=$&half fall=1 td=$&t_top
-if t_up < 0
-  echo "Error: q never rose on the upward ramp"
-  quit
+if t_up lt 0
+  echo "error: q never rose on the upward ramp"
+  quit 1
 end
-if t_down < 0
-  echo "Error: q never fell on the downward ramp"
-  quit
+if t_down lt 0
+  echo "error: q never fell on the downward ramp"
+  quit 1
 end
 let difference = v(drive) - v(tap_source)
 meas tran up_v find difference at=$&t_up
@@ -58,8 +59,18 @@ let hysteresis_mv = 1000*(up_v - down_v)
 print offset_mv hysteresis_mv
 
 * firing delay and supply current
+let fire_s = -1
 meas tran fire_s trig v(clk) val=$&half rise=5 targ v(xdut.rst) val=$&half fall=5
+if fire_s lt 0
+  echo "error: the latch never fired on the fifth clock"
+  quit 1
+end
+let idvdd_a = 1
 meas tran idvdd_a avg i(vdvdd) from=$&t_low to=$&t_top
+if idvdd_a gt 0
+  echo "error: no mean dvdd current"
+  quit 1
+end
 let fire_ns = 1e9*fire_s
 let idvdd_ua = -1e6*idvdd_a
 print fire_ns idvdd_ua

@@ -1,2 +1,2 @@
 * trim code of each process corner, chosen from doc/trim-sweep.md (make sweep-trim)
-.param trim_code = {proc < 0 ? 15 : proc > 0 ? 10 : 8}
+.param trim_code = {proc < 0 ? 7 : proc > 0 ? 7 : 7}

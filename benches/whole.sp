@@ -15,8 +15,10 @@ alfin-chaos whole circuit with its logic
 * starting state of the holds
 .param hold_a = {seed_state > 0 ? 0.45 : 0}
 .param hold_b = {seed_state > 0 ? 0.15 : 0}
-.ic v(xchip.xcore.xhold.xa.top)={hold_a} v(xchip.xcore.xhold.xb.top)={hold_b}
-+ v(xchip.xcore.xhold.xa.bottom)=0 v(xchip.xcore.xhold.xb.bottom)=0
+.ic v(xchip.xcore.xhold.xa.top1)={hold_a} v(xchip.xcore.xhold.xa.top2)={hold_a}
++ v(xchip.xcore.xhold.xb.top1)={hold_b} v(xchip.xcore.xhold.xb.top2)={hold_b}
++ v(xchip.xcore.xhold.xa.bottom1)=0 v(xchip.xcore.xhold.xa.bottom2)=0
++ v(xchip.xcore.xhold.xb.bottom1)=0 v(xchip.xcore.xhold.xb.bottom2)=0
 
 .tran 1n {t_stop}
 
@@ -24,10 +26,10 @@ alfin-chaos whole circuit with its logic
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk ready bit fail q i(vvdda) xchip.y xchip.x xchip.vref
+save clk ready bit fail q preset i(vvdda) xchip.y xchip.x xchip.vref
 run
 wrdata whole.dat v(clk) v(ready) v(bit)
-wrdata whole_map.dat v(clk) v(q) v(fail) v(xchip.x) v(xchip.y) v(xchip.vref)
+wrdata whole_map.dat v(clk) v(q) v(fail) v(xchip.x) v(xchip.y) v(xchip.vref) v(preset)
 
 * a measure that finds nothing keeps its old value, so each is checked against a marker
 let ready_rise = -1

@@ -1,5 +1,5 @@
 .subckt alfin_chaos vdda dvdd vss enable clk t0 t1 t2 t3
-+ enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b lclk q
++ enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk q
 
 * input buffers
 xbe1 enable enableb dvdd vss top_inv
@@ -8,13 +8,14 @@ xbc1 clk clkb dvdd vss top_inv
 xbc2 clkb clk_logic dvdd vss top_inv
 
 * blocks
-xcore x y vc vshift vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss chaos_core
-xladder vdda wake t0 t1 t2 t3 vc vshift vref dvdd vss vc_ladder
+xcore x y vc vshift vstart preset vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss chaos_core
+xladder vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss vc_ladder
 xslicer y vref lclk q qb dvdd vss latch
 
 * wire loads
 cwy y vss 10f
 cwr vref vss 10f
+cws vstart vss 10f
 cwq q vss 5f
 .ends
 

@@ -1,55 +1,82 @@
-.subckt vc_ladder vdda wake t0 t1 t2 t3 vc vshift vref dvdd vss
+.subckt vc_ladder vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss
 
-* string from vdda down to the diode, about 0.4 uA at tt
-* the taps sit a fixed share of (vdda - vdiode) above the diode, so the cliff follows the
-* follower's threshold over process and temperature as well as the supply
-xrtop1 vdda top1 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrtop2 top1 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xru15 tap15 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru14 tap14 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru13 tap13 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru12 tap12 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru11 tap11 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru10 tap10 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru9 tap9 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru8 tap8 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru7 tap7 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru6 tap6 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru5 tap5 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru4 tap4 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru3 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=19
-xru1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=19
+* string
+* 21 units of 25 kohm from vdda to an lvt diode, about 0.3 uA at tt. The taps sit a fixed
+* share of (vdda - vdiode) above the diode, so the cliff follows the follower's threshold over
+* process and temperature as well as the supply
+xrs21 vdda tap20 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs20 tap20 tap19 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs19 tap19 tap18 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs18 tap18 tap17 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs17 tap17 tap16 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs16 tap16 tap15 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs15 tap15 tap14 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs14 tap14 tap13 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs13 tap13 tap12 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs12 tap12 tap11 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs11 tap11 tap10 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs10 tap10 tap9 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs9 tap9 tap8 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs8 tap8 tap7 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs7 tap7 tap6 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs6 tap6 tap5 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs5 tap5 tap4 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs4 tap4 tap3 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs3 tap3 tap2 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs2 tap2 tap1 vss sky130_fd_pr__res_high_po w=0.35 l=25
+xrs1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=25
 
 * threshold reference
-* an lvt diode at about 0.3 uA sits near the follower's gate-source drop and falls about
-* 0.75 mV/K as it does, so vshift and the taps follow the follower over temperature
+* an lvt diode near the follower's gate-source drop, falling about 1.5 mV/K as it does
 xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
-* divider from tap4 to the footer, twenty units of 100 kohm
-* vshift sits at 0.95 of tap4 and vref at 0.55, between the fixed point and the vertex of
-* the map. Hanging the divider on tap4 rather than on the diode gives vshift a supply slope
-* of about 0.15, which keeps the map at 0 C and 0.65 V out of its period-3 window
-xrd1 tap4 vshift vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd2 vshift div2 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd4 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd7 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd8 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd9 div8 vref vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd10 vref div10 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd12 div11 div12 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd13 div12 div13 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd14 div13 div14 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd15 div14 div15 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd16 div15 div16 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd17 div16 div17 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd18 div17 div18 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd19 div18 div19 vss sky130_fd_pr__res_high_po w=0.35 l=99
-xrd20 div19 foot vss sky130_fd_pr__res_high_po w=0.35 l=99
+* vshift
+* 0.3 of the diode voltage, so that the lift falls with the follower's threshold; 2 Mohm keeps
+* the diode's current within a third of the string's
+xrv1 tap0 shift1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv4 shift3 shift4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv5 shift4 shift5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv6 shift5 shift6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv7 shift6 shift7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv8 shift7 shift8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv9 shift8 shift9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv10 shift9 shift10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv11 shift10 shift11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv12 shift11 shift12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv13 shift12 shift13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv14 shift13 vshift vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv15 vshift shift15 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv16 shift15 shift16 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv17 shift16 shift17 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv18 shift17 shift18 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv19 shift18 shift19 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv20 shift19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* vref and vstart
+* from the middle of the string, vref at 0.75 and vstart at 0.55 of tap10, so that vref follows
+* the middle of the orbit over supply and temperature and vstart lands near the fixed point
+xrr1 tap10 ref1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr3 ref2 ref3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr4 ref3 ref4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr5 ref4 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr6 vref ref6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr7 ref6 ref7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr8 ref7 ref8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr9 ref8 vstart vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr10 vstart ref10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr11 ref10 ref11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr12 ref11 ref12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr13 ref12 ref13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr14 ref13 ref14 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr15 ref14 ref15 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr16 ref15 ref16 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr17 ref16 ref17 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr18 ref17 ref18 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr19 ref18 ref19 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrr20 ref19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * footer
 xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -64,15 +91,16 @@ xj2 t2b t2d dvdd vss ladder_inv
 xi3 t3 t3b dvdd vss ladder_inv
 xj3 t3b t3d dvdd vss ladder_inv
 
-* tap tree, t0 picks within a pair
-xm1a tap0 tap1 pick1a t0b t0d vss ladder_mux
-xm1b tap2 tap3 pick1b t0b t0d vss ladder_mux
-xm1c tap4 tap5 pick1c t0b t0d vss ladder_mux
-xm1d tap6 tap7 pick1d t0b t0d vss ladder_mux
-xm1e tap8 tap9 pick1e t0b t0d vss ladder_mux
-xm1f tap10 tap11 pick1f t0b t0d vss ladder_mux
-xm1g tap12 tap13 pick1g t0b t0d vss ladder_mux
-xm1h tap14 tap15 pick1h t0b t0d vss ladder_mux
+* tap tree
+* code 0 picks tap5 and code 15 tap20; t0 picks within a pair
+xm1a tap5 tap6 pick1a t0b t0d vss ladder_mux
+xm1b tap7 tap8 pick1b t0b t0d vss ladder_mux
+xm1c tap9 tap10 pick1c t0b t0d vss ladder_mux
+xm1d tap11 tap12 pick1d t0b t0d vss ladder_mux
+xm1e tap13 tap14 pick1e t0b t0d vss ladder_mux
+xm1f tap15 tap16 pick1f t0b t0d vss ladder_mux
+xm1g tap17 tap18 pick1g t0b t0d vss ladder_mux
+xm1h tap19 tap20 pick1h t0b t0d vss ladder_mux
 xm2a pick1a pick1b pick2a t1b t1d vss ladder_mux
 xm2b pick1c pick1d pick2b t1b t1d vss ladder_mux
 xm2c pick1e pick1f pick2c t1b t1d vss ladder_mux
@@ -82,10 +110,11 @@ xm3b pick2c pick2d pick3b t2b t2d vss ladder_mux
 xm4 pick3a pick3b cliff t3b t3d vss ladder_mux
 
 * vc replica
-* half of m2 and its resistor, loaded by half of m3, so m3 in the map carries twice the
-* replica's current at x = cliff
-xm2r vc cliff source2r vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.35 as=0.203 ad=0.203 ps=1.98 pd=1.98
-xrsr source2r foot vss sky130_fd_pr__res_high_po w=0.35 l=40
+* a quarter of m2 and four times its resistor, loaded by a diode a quarter of m3, so m3 in
+* the map carries what m2 carries at x = cliff. No limiter here: with one in series the replica
+* has a second operating point with no current
+xm2r vc cliff source2r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xrsr source2r foot vss sky130_fd_pr__res_high_po w=0.35 l=80
 xm3r vc vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * decoupling
@@ -93,12 +122,14 @@ xm3r vc vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2
 xcs1 vshift vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcs2 vshift vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcp vstart vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xcc vc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * wire loads
 cwc cliff vss 3f
 cwvs vshift vss 20f
 cwvr vref vss 10f
+cwvp vstart vss 10f
 cwvc vc vss 5f
 .ends
 

@@ -4,24 +4,25 @@
 // d_cosim maps the nodes of each bracket in the instance line onto a vector
 // from its top bit down, so both brackets list the signals in this order:
 //   inputs   [2:0]  clk enable q
-//   outputs  [10:0] wake trk_a trk_b sel_a sel_b lift_a lift_b lclk bit ready fail
-// bit, ready and fail change on the rising edge of clk, lift_a and lift_b on the falling edge
+//   outputs  [11:0] wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk bit ready fail
+// bit, ready, fail and preset change on the rising edge of clk, lift_a and lift_b on the falling edge
 module alfin_cosim (
     input  wire [2:0]  inputs,
-    output wire [10:0] outputs
+    output wire [11:0] outputs
 );
 
     alfin_logic logic_core (
         .clk    (inputs[2]),
         .enable (inputs[1]),
         .q      (inputs[0]),
-        .wake   (outputs[10]),
-        .trk_a  (outputs[9]),
-        .trk_b  (outputs[8]),
-        .sel_a  (outputs[7]),
-        .sel_b  (outputs[6]),
-        .lift_a (outputs[5]),
-        .lift_b (outputs[4]),
+        .wake   (outputs[11]),
+        .trk_a  (outputs[10]),
+        .trk_b  (outputs[9]),
+        .sel_a  (outputs[8]),
+        .sel_b  (outputs[7]),
+        .lift_a (outputs[6]),
+        .lift_b (outputs[5]),
+        .preset (outputs[4]),
         .lclk   (outputs[3]),
         .\bit   (outputs[2]),
         .ready  (outputs[1]),

@@ -13,6 +13,7 @@ module alfin_logic (
     output logic sel_b,
     output logic lift_a,
     output logic lift_b,
+    output logic preset,
     output logic lclk,
     output logic \bit ,
     output logic ready,
@@ -40,7 +41,7 @@ module alfin_logic (
     // probability 2^-(64 - p), under 2^-55 for all eight together
     localparam int MAX_PERIOD = 8;
 
-    // footers, ladder and vc
+    // footers, ladder and vc; both holds track vstart
     localparam int SETTLE_CLOCKS = 4;
 
     localparam int AGE_WIDTH = $clog2(SETTLE_CLOCKS + 2);
@@ -63,20 +64,41 @@ module alfin_logic (
 
     assign wake = awake;
 
+    // settle
+    // preset is a flop rather than a decode of age, so that it cannot glitch; it rises with
+    // wake and falls on the edge that raises settled
+    logic [AGE_WIDTH-1:0] age;
+    logic settled;
+
+    always_ff @(posedge clk or negedge enable)
+        if (!enable)
+            age <= '0;
+        else if (awake && age != AGE_WIDTH'(SETTLE_CLOCKS + 1))
+            age <= age + 1'b1;
+
+    assign settled = awake && age >= AGE_WIDTH'(SETTLE_CLOCKS);
+
+    always_ff @(posedge clk or negedge enable)
+        if (!enable)
+            preset <= 1'b0;
+        else
+            preset <= enable_meta && !(awake && age >= AGE_WIDTH'(SETTLE_CLOCKS - 1));
+
     // ping-pong roles
-    // source_b is set while hold B drives x, so hold A tracks y. It is cleared on
-    // clk rather than by enable: an asynchronous clear racing awake low could
-    // pulse the other hold's switches when enable falls while clk is low.
+    // source_b is set while hold B drives x, so hold A tracks y and is the first source
+    // after settle. It is cleared on clk rather than by enable: an asynchronous clear
+    // racing awake low could pulse the other hold's switches when enable falls while clk
+    // is low.
     logic source_b;
 
     always_ff @(posedge clk)
-        source_b <= awake && !source_b;
+        source_b <= settled && !source_b;
 
-    // source_b only changes while clk is high, when every switch is already open
-    assign sel_a = !clk && awake && !source_b;
-    assign sel_b = !clk && awake && source_b;
-    assign trk_a = !clk && awake && source_b;
-    assign trk_b = !clk && awake && !source_b;
+    // source_b and settled only change while clk is high, when every switch is already open
+    assign sel_a = !clk && settled && !source_b;
+    assign sel_b = !clk && settled && source_b;
+    assign trk_a = !clk && settled && source_b;
+    assign trk_b = !clk && settled && !source_b;
     assign lclk = clk && awake;
 
     // bottom plates move as the switches close
@@ -85,8 +107,8 @@ module alfin_logic (
             lift_a <= 1'b0;
             lift_b <= 1'b0;
         end else begin
-            lift_a <= awake && !source_b;
-            lift_b <= awake && source_b;
+            lift_a <= settled && !source_b;
+            lift_b <= settled && source_b;
         end
 
     // latch decision, valid from shortly after the rising edge until the falling edge
@@ -98,17 +120,10 @@ module alfin_logic (
         else
             decision <= q;
 
-    // settle
+    // first test
     // the first decision tested is the latch's on the edge that ends the first
     // test clock, so it is taken on the sixth rising edge after wake
-    logic [AGE_WIDTH-1:0] age;
     logic take;
-
-    always_ff @(posedge clk or negedge enable)
-        if (!enable)
-            age <= '0;
-        else if (awake && age != AGE_WIDTH'(SETTLE_CLOCKS + 1))
-            age <= age + 1'b1;
 
     assign take = awake && age == AGE_WIDTH'(SETTLE_CLOCKS + 1) && !fail;
 

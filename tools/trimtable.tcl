@@ -5,13 +5,21 @@ proc fail {message} {
     exit 1
 }
 
-set figures {slope_steep fixed_margin_mv range_margin_mv short_period}
-
-if {[llength $argv] == 0} {
-    fail "usage: tclsh tools/trimtable.tcl LOG ?LOG ...?"
+# the map rows and their limits, as in signoff/alfin_chaos.toml and its lock
+set limits {
+    map_slope {min 1.5}
+    map_fixed_point {min 0}
+    map_range {min 0}
+    map_no_short_period {max 0}
+    map_entropy {min 0.5}
+    map_settle {max 5}
 }
 
-# lines of signoff sim: mapdc CORNER temp=T trim_code=C vdd=V: name=value, ...
+if {[llength $argv] == 0} {
+    fail "usage: tclsh tools/trimtable.tcl VALUES.CSV ?VALUES.CSV ...?"
+}
+
+# values.csv of signoff sim: row,where,value,unit,netlist, where as "CORNER temp=T trim_code=C vdd=V"
 set points {}
 foreach path $argv {
     if {[catch {open $path r} channel]} {
@@ -20,51 +28,82 @@ foreach path $argv {
     set lineNumber 0
     while {[gets $channel line] >= 0} {
         incr lineNumber
-        if {![string match "mapdc *" $line]} {
+        if {$lineNumber == 1} {
+            if {[string trim $line] ne "row,where,value,unit,netlist"} {
+                fail "$path: line 1: not the header of a values table"
+            }
             continue
         }
-        if {![regexp {^mapdc (\S+) temp=(\S+) trim_code=(\S+) vdd=(\S+?):(.*)$} $line - corner temp code vdd rest]} {
-            fail "$path: line $lineNumber: not a mapdc line with temp, trim_code and vdd"
+        if {[string trim $line] eq ""} {
+            continue
         }
-        foreach figure $figures {
-            if {![regexp "(?:^|\[ ,\])$figure=(\[-+0-9.eE\]+)(?:,|\$| and)" $rest - value]
-                    || ![string is double -strict $value]} {
-                fail "$path: line $lineNumber: no number for $figure"
-            }
-            set values($figure) $value
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            fail "$path: line $lineNumber: expected 5 fields, found [llength $fields]"
+        }
+        lassign $fields row where value
+        if {![dict exists $limits $row]} {
+            continue
+        }
+        set corner [lindex $where 0]
+        set temp ""; set code ""; set vdd ""
+        foreach token [lrange $where 1 end] {
+            regexp {^temp=(\S+)$} $token - temp
+            regexp {^trim_code=(\S+)$} $token - code
+            regexp {^vdd=(\S+)$} $token - vdd
+        }
+        if {$corner eq "" || $temp eq "" || $code eq "" || $vdd eq ""} {
+            fail "$path: line $lineNumber: '$where' lacks a corner, temp, trim_code or vdd"
+        }
+        if {![string is double -strict $value] || ![string is double -strict $code]} {
+            fail "$path: line $lineNumber: no number for $row"
         }
         set code [expr {int(round($code))}]
-        set good [expr {$values(slope_steep) >= 1.5 && $values(fixed_margin_mv) >= 0
-                && $values(range_margin_mv) >= 0 && $values(short_period) == 0}]
         set key [list $corner $temp $vdd]
         if {$key ni $points} {
             lappend points $key
         }
-        dict set result $key $code [list $good $values(range_margin_mv) $values(short_period)]
+        dict set result $key $code $row $value
     }
     close $channel
 }
 if {[llength $points] == 0} {
-    fail "no mapdc lines in [join $argv {, }]"
+    fail "no map rows in [join $argv {, }]"
 }
 
-# one row a corner and point: the codes whose map meets every map row and never locks
-puts "| corner | temperature | vdda | codes that meet every map row | worst range margin over the codes (mV) |"
-puts "|---|---|---|---|---|"
+# one row a corner and point: the codes that meet every map row, and the best entropy
+puts "| corner | temperature | vdda | codes that meet every map row | codes with entropy of 0.5 bit or more | best entropy (bit), at code |"
+puts "|---|---|---|---|---|---|"
 foreach key $points {
     lassign $key corner temp vdd
-    set codes [lsort -integer [dict keys [dict get $result $key]]]
     set good {}
-    set worst ""
-    foreach code $codes {
-        lassign [dict get $result $key $code] ok margin period
+    set rich {}
+    set best ""
+    foreach code [lsort -integer [dict keys [dict get $result $key]]] {
+        set values [dict get $result $key $code]
+        set ok 1
+        dict for {row limit} $limits {
+            if {![dict exists $values $row]} {
+                fail "$corner $temp C $vdd V code $code: no value of $row"
+            }
+            lassign $limit kind bound
+            set value [dict get $values $row]
+            if {($kind eq "min" && $value < $bound) || ($kind eq "max" && $value > $bound)} {
+                set ok 0
+            }
+        }
         if {$ok} {
             lappend good $code
         }
-        if {$worst eq "" || $margin < $worst} {
-            set worst $margin
+        set entropy [dict get $values map_entropy]
+        if {$entropy >= 0.5} {
+            lappend rich $code
+        }
+        if {$best eq "" || $entropy > [lindex $best 0]} {
+            set best [list $entropy $code]
         }
     }
-    set text [expr {[llength $good] ? [join $good {, }] : "none"}]
-    puts "| $corner | $temp C | $vdd V | $text | $worst |"
+    set goodText [expr {[llength $good] ? [join $good {, }] : "none"}]
+    set richText [expr {[llength $rich] ? [join $rich {, }] : "none"}]
+    puts "| $corner | $temp C | $vdd V | $goodText | $richText | [lindex $best 0], at [lindex $best 1] |"
 }

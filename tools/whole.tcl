@@ -19,6 +19,12 @@ foreach path [list $logic $bench $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
         fail "$path: no such file (make build compiles the logic)"
     }
 }
+# a logic compiled before its sources last changed may not match the harness's output vector
+foreach source [glob [file join $root rtl *.sv]] {
+    if {[file mtime $source] > [file mtime $logic]} {
+        fail "$logic is older than $source (make build compiles the logic)"
+    }
+}
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on PATH"
 }
@@ -34,10 +40,12 @@ set lines [split [read $channel] \n]
 close $channel
 set body [join [lrange $lines 1 end] \n]
 
-# one run a seed: both holds at 0 V, then hold A at 0.45 V and hold B at 0.15 V
+# one run a seed: both holds at 0 V, then hold A at 0.45 V and hold B at 0.15 V. The two
+# seeds run side by side, one ngspice each, which halves the bench's time
 cd $folder
 set figures {t_ready_us fail_seen early_bits power_uw}
 set files {}
+set runs {}
 foreach seed {0 1} {
     set deck whole_$seed.sp
     set channel [open $deck w]
@@ -47,10 +55,18 @@ foreach seed {0 1} {
     puts $channel ".param seed_state = $seed"
     puts $channel [string map [list whole.dat whole_$seed.dat whole_map.dat whole_map_$seed.dat] $body]
     close $channel
-
-    if {[catch {exec ngspice -b $deck >& whole_$seed.log} message]} {
-        fail "seed $seed: ngspice failed, see [file join $folder whole_$seed.log]"
+    lappend runs $seed [open "|ngspice -b $deck >& whole_$seed.log" r]
+}
+set failed {}
+foreach {seed pipe} $runs {
+    if {[catch {close $pipe}]} {
+        lappend failed $seed
     }
+}
+foreach seed $failed {
+    fail "seed $seed: ngspice failed, see [file join $folder whole_$seed.log]"
+}
+foreach seed {0 1} {
     set channel [open whole_$seed.log r]
     set log [read $channel]
     close $channel

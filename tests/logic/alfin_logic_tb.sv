@@ -10,6 +10,7 @@ module alfin_logic_tb;
     localparam int FIRST_TESTED = 5;
     localparam int WINDOW = 64;
     localparam int MAX_PERIOD = 8;
+    localparam int SETTLE_CLOCKS = 4;
     localparam int WAIT_CLOCKS = 150;
 
     logic clk = 1'b0;
@@ -23,6 +24,7 @@ module alfin_logic_tb;
     wire sel_b;
     wire lift_a;
     wire lift_b;
+    wire preset;
     wire lclk;
     wire bit_out;
     wire ready;
@@ -39,6 +41,7 @@ module alfin_logic_tb;
         .sel_b  (sel_b),
         .lift_a (lift_a),
         .lift_b (lift_b),
+        .preset (preset),
         .lclk   (lclk),
         .\bit   (bit_out),
         .ready  (ready),
@@ -198,6 +201,10 @@ module alfin_logic_tb;
     // event times
     real enable_rise_time = -1.0;
     real enable_fall_time = -1.0;
+    real wake_rise_time = -1.0;
+    real preset_rise_time = -1.0;
+    real preset_fall_time = -1.0;
+    int preset_rises = 0;
     int edges_since_enable = 0;
     real ready_rise_time = -1.0;
     real ready_fall_time = -1.0;
@@ -209,6 +216,18 @@ module alfin_logic_tb;
 
     always @(posedge clk)
         edges_since_enable++;
+
+    always @(posedge wake)
+        wake_rise_time = $realtime;
+
+    always @(posedge preset) begin
+        preset_rise_time = $realtime;
+        preset_rises++;
+    end
+
+    always @(negedge preset)
+        if ($realtime != enable_fall_time)
+            preset_fall_time = $realtime;
 
     always @(posedge ready) begin
         ready_rise_time = $realtime;
@@ -263,8 +282,14 @@ module alfin_logic_tb;
     always @(lift_a) if ($realtime > 0) plate_moves("lift_a");
     always @(lift_b) if ($realtime > 0) plate_moves("lift_b");
 
+    // preset changes on the rising edges that start and end settle, or when enable falls
+    always @(preset)
+        if ($realtime > 0)
+            check(clock_phase() == PERIOD / 2 || $realtime == enable_fall_time,
+                  "preset moves away from a rising edge of clk");
+
     // invariants, sampled 1 ps after any output moves
-    wire [10:0] outputs = {wake, trk_a, trk_b, sel_a, sel_b, lift_a, lift_b, lclk, bit_out, ready, fail};
+    wire [11:0] outputs = {wake, trk_a, trk_b, sel_a, sel_b, lift_a, lift_b, preset, lclk, bit_out, ready, fail};
 
     always @(outputs or clk) begin
         #0.001;
@@ -275,7 +300,8 @@ module alfin_logic_tb;
             check(!(trk_a && trk_b), "A meets B on y");
             check(!(lift_a && lift_b), "both bottom plates on vshift");
             check(!(clk && (sel_a || sel_b || trk_a || trk_b)), "switch closed while clk is high");
-            check(wake || !(sel_a || sel_b || trk_a || trk_b || lift_a || lift_b), "switch closed while asleep");
+            check(wake || !(sel_a || sel_b || trk_a || trk_b || lift_a || lift_b || preset), "switch closed while asleep");
+            check(!(preset && (sel_a || sel_b || trk_a || trk_b || lift_a || lift_b)), "hold switch closed during preset");
             check(lclk === (clk && wake), "lclk differs from clk and wake");
             check(!bit_out || ready, "bit high while ready is low");
             check(!(ready || bit_out) || wake, "ready or bit high while asleep");
@@ -285,21 +311,24 @@ module alfin_logic_tb;
     end
 
     // low phase
-    // one hold drives x with its plate lifted, the other tracks y, and the roles swap every clock
+    // after settle one hold drives x with its plate lifted, the other tracks y, and the roles
+    // swap every clock; hold A is the first source
     logic last_sel_a;
-    logic last_awake = 1'b0;
+    logic last_running = 1'b0;
 
     always @(negedge clk) begin
         #0.001;
-        if (wake) begin
+        if (wake && !preset) begin
             check(sel_a ^ sel_b, "not exactly one hold selected");
             check(sel_a == trk_b && sel_b == trk_a, "source and destination are the same hold");
             check(lift_a == sel_a && lift_b == sel_b, "lift does not follow the source");
-            if (last_awake)
+            if (last_running)
                 check(sel_a != last_sel_a, "roles did not swap");
+            else
+                check(sel_a, "hold B is the first source");
         end
         last_sel_a = sel_a;
-        last_awake = wake;
+        last_running = wake && !preset;
     end
 
     // unknown outputs, once reset has been applied
@@ -330,6 +359,10 @@ module alfin_logic_tb;
         ready_rise_time = -1.0;
         fail_rise_time = -1.0;
         bits_before_ready = 0;
+        wake_rise_time = -1.0;
+        preset_rise_time = -1.0;
+        preset_fall_time = -1.0;
+        preset_rises = 0;
         enable = 1'b1;
     endtask
 
@@ -339,10 +372,19 @@ module alfin_logic_tb;
     endtask
 
     task automatic check_asleep(string when);
-        check(outputs === 11'b0, {"outputs not all low ", when});
+        check(outputs === 12'b0, {"outputs not all low ", when});
+    endtask
+
+    // preset rises with wake and falls exactly SETTLE_CLOCKS later
+    task automatic check_settle();
+        check(preset_rises == 1, $sformatf("preset rose %0d times", preset_rises));
+        check(wake_rise_time >= 0.0 && preset_rise_time == wake_rise_time, "preset did not rise with wake");
+        check(preset_fall_time - preset_rise_time == SETTLE_CLOCKS * PERIOD,
+              $sformatf("preset high for %0.3f ns", preset_fall_time - preset_rise_time));
     endtask
 
     task automatic check_startup();
+        check_settle();
         check(ready_rises == 1, "ready did not rise once");
         check(ready_edges == READY_EDGES,
               $sformatf("ready after %0d rising edges, expected %0d", ready_edges, READY_EDGES));
@@ -367,6 +409,7 @@ module alfin_logic_tb;
     endtask
 
     task automatic check_rejected(string what);
+        check_settle();
         check(fail === 1'b1, {"fail not raised on ", what});
         check(ready_rises == 0, {"ready rose on ", what});
         check(bits_before_ready == 0, {"bit high on ", what});

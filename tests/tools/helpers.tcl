@@ -149,6 +149,8 @@ proc planted_copy {tool patchName} {
     }
     set folder [file join $::scratchDir planted]
     file mkdir $folder
-    file copy -force [file join $::root tools table.tcl] $folder
+    foreach library {table.tcl entropy.tcl} {
+        file copy -force [file join $::root tools $library] $folder
+    }
     return [write_text [file join $folder [file rootname $patchName].tcl] $source]
 }
