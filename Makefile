@@ -50,16 +50,24 @@ logic-test: tools
 	    [ $$status -eq 0 ] && grep -qx 'failures = 0' build/logic-test.log \
 	        && grep -qx 'unknown_outputs = 0' build/logic-test.log
 
-# every configuration is run whole; the pending list is printed last
+# every configuration is run whole, side by side so that one's long benches fill the other's
+# idle cores; the logs are printed in turn and the pending list last
 signoff: build
-	@status=0; \
+	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
-	    code=$$?; cat build/$$(basename $$config .toml).signoff.log; \
-	    tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
-	    [ $$code -eq 0 ] || status=1; \
+	    echo "== $(SIGNOFF) run $$config started"; \
+	    { $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	      echo $$? > build/$$(basename $$config .toml).signoff.code; } & \
+	    pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    echo "== $(SIGNOFF) run $$config"; cat build/$$name.signoff.log; \
+	    tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	    [ "$$(cat build/$$name.signoff.code 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
@@ -82,11 +90,17 @@ sweep-trim: build
 	        || { echo "make: signoff sim stopped at $$corner" >&2; tail -n 5 build/sweep-trim.$$corner.log; exit 1; }; \
 	done
 	@{ echo "# Trim sweep"; echo; \
-	   echo "Written by make sweep-trim (tools/trimtable.tcl) from signoff sim of the mapdc bench on the"; \
-	   echo "schematics, at the 16 trim codes on every corner and point of the map rows."; echo; \
-	   $(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim/$(corner)/spec/values.csv); \
+	   echo "Written by make sweep-trim (tools/trimtable.tcl) from signoff sim of the mapdc bench, with"; \
+	   echo "the core extracted from its layout and the ladder and latch as schematics, at the 16 trim"; \
+	   echo "codes on every corner and point of the map rows."; echo; \
+	   $(TCLSH) tools/trimtable.tcl $(foreach corner,$(CORNERS),build/sweep-trim/$(corner)/spec/mapdc); \
 	 } > build/trim-sweep.md && mv build/trim-sweep.md doc/trim-sweep.md
 	@cat doc/trim-sweep.md
+
+# each block's shortest bench and the whole circuit once at every crossing, outside CI. The
+# document lists every result, and the target fails while any row is missed or has no value
+crossings: build
+	$(TCLSH) tools/crossings.tcl run build/crossings doc/crossings.md
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 * chip, supplies, clock, trim pins and logic, shared by the benches that run the logic
 * the deck sets t_enable and t_disable and defines logic_model, the d_cosim model
 
-.include circuits/chaos_core.sp
 .include circuits/alfin_chaos.sp
 .include benches/trim.sp
 

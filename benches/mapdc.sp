@@ -1,6 +1,5 @@
 alfin-chaos map curve and loop map
 
-.include circuits/chaos_core.sp
 .include benches/trim.sp
 .csparam vdda_volts = {vdd}
 .csparam dvdd_volts = {dvdd}

@@ -1,8 +1,4 @@
 .subckt chaos_core x y vc vshift vstart preset vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss
 xmap x y vc vdda wake vss map_cell
 xhold y x vshift vstart preset trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss th_pair
-
-* wire loads between the cell and the hold array
-cwx x vss 2f
-cwy y vss 6f
 .ends

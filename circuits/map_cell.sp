@@ -26,9 +26,4 @@ xm1 vdda x y y sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd
 
 * footer
 xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-
-* wire loads
-cwx x vss 2f
-cwy y vss 4f
-cwf foot vss 2f
 .ends

@@ -72,14 +72,6 @@ xmsp top2 selb x dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 
 * which settle in under a nanosecond against the vshift decoupling
 xmbl bottom1 low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmbh bottom1 high vshift vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* wire loads
-* met4 top-plate straps to the switches, about 2 fF each; met3 bottom plates over the
-* substrate, about 1.5 fF, with their straps, about 2.5 fF
-cwt1 top1 vss 2f
-cwt2 top2 vss 2f
-cwb1 bottom1 vss 4f
-cwb2 bottom2 vss 4f
 .ends
 
 .subckt hold_inv a z dvdd vss

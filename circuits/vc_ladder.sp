@@ -30,53 +30,32 @@ xrs1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=25
 * an lvt diode near the follower's gate-source drop, falling about 1.5 mV/K as it does
 xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
-* vshift
-* 0.3 of the diode voltage, so that the lift falls with the follower's threshold; 2 Mohm keeps
-* the diode's current within a third of the string's
-xrv1 tap0 shift1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv2 shift1 shift2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv3 shift2 shift3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv4 shift3 shift4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv5 shift4 shift5 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv6 shift5 shift6 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv7 shift6 shift7 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv8 shift7 shift8 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv9 shift8 shift9 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv10 shift9 shift10 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv11 shift10 shift11 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv12 shift11 shift12 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv13 shift12 shift13 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv14 shift13 vshift vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv15 vshift shift15 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv16 shift15 shift16 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv17 shift16 shift17 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv18 shift17 shift18 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv19 shift18 shift19 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv20 shift19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* vref and vstart
-* from the middle of the string, vref at 0.75 and vstart at 0.55 of tap10, so that vref follows
-* the middle of the orbit over supply and temperature and vstart lands near the fixed point
-xrr1 tap10 ref1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr3 ref2 ref3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr4 ref3 ref4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr5 ref4 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr6 vref ref6 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr7 ref6 ref7 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr8 ref7 ref8 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr9 ref8 vstart vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr10 vstart ref10 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr11 ref10 ref11 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr12 ref11 ref12 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr13 ref12 ref13 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr14 ref13 ref14 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr15 ref14 ref15 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr16 ref15 ref16 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr17 ref16 ref17 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr18 ref17 ref18 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr19 ref18 ref19 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrr20 ref19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
+* vshift, vref and vstart
+* one divider of 20 units of 100 kohm from the diode, so that all three follow the follower's
+* threshold over temperature: vshift at 0.30, where the lift places the orbit on the cliff,
+* vref at 0.85, where the loop map's bits are balanced at 0 and 70 C, and vstart at 0.65, whose
+* stacked value lies near the fixed point. 2 Mohm keeps the diode's current within a third of
+* the string's
+xrv1 tap0 div1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv2 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv3 div2 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv4 vref div4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv7 div6 vstart vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv8 vstart div8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv9 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv10 div9 div10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv12 div11 div12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv13 div12 div13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv14 div13 vshift vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv15 vshift div15 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv16 div15 div16 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv17 div16 div17 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv18 div17 div18 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv19 div18 div19 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv20 div19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * footer
 xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58

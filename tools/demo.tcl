@@ -12,16 +12,28 @@ puts "   two seeds of 112 us side by side: both holds at 0 V, and hold A at 0.45
 puts "   signoff sim signoff/alfin_chaos.toml whole --corner tt --samples 0 --out build/demo"
 flush stdout
 
-set pipe [open "|signoff sim signoff/alfin_chaos.toml whole --corner tt --samples 0 --out $out >& $log" r]
-fconfigure $pipe -blocking 0
+set pid [exec signoff sim signoff/alfin_chaos.toml whole --corner tt --samples 0 --out $out >& $log &]
 set start [clock seconds]
-set reported {}
-while {1} {
-    after 15000
-    read $pipe
-    if {[eof $pipe]} {
-        break
+
+# a finished child stays as a zombie until reaped, so its state is read as well
+proc running {pid} {
+    set path /proc/$pid/stat
+    if {[catch {open $path r} channel]} {
+        return 0
     }
+    set stat [read $channel]
+    close $channel
+    return [expr {[lindex [split [lindex [split $stat )] end] " "] 1] ne "Z"}]
+}
+
+# one line of progress every 15 s, for at most 40 minutes
+set polls 0
+while {[running $pid]} {
+    if {[incr polls] > 160} {
+        puts stderr "demo: signoff sim still running after 40 minutes, see $log"
+        exit 1
+    }
+    after 15000
     set status {}
     foreach seed {0 1} {
         set seedLog [file join $folder whole_$seed.log]
@@ -33,12 +45,8 @@ while {1} {
         }
         lappend status "seed $seed $state"
     }
-    puts [format "   %3d s: %s" [expr {[clock seconds] - $start}] [join $status {, }]]
+    puts [format "   %4d s: %s" [expr {[clock seconds] - $start}] [join $status {, }]]
     flush stdout
-}
-fconfigure $pipe -blocking 1
-if {[catch {close $pipe}]} {
-    # signoff sim exits 1 when a row is missed; the run itself is judged by its log
 }
 set channel [open $log r]
 set text [read $channel]

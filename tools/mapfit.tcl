@@ -431,13 +431,20 @@ set rows [read_table $onestepPath 3]
 if {[llength $rows] < 5} {
     fail "$onestepPath: [llength $rows] one-step points, at least 5 needed"
 }
+# x_start follows the preset level but also shares charge with the x left by the step before,
+# so the points are taken in order of x_start; two at the same x_start cannot be told apart
+set ordered {}
+foreach row $rows line $rowLines {
+    lappend ordered [linsert $row end $line]
+}
+set ordered [lsort -real -index 0 $ordered]
 set starts {}
 set xResiduals {}
 set yResiduals {}
-foreach row $rows line $rowLines {
-    lassign $row start held next
-    if {[llength $starts] > 0 && $start <= [lindex $starts end]} {
-        fail "$onestepPath: line $line: x_start does not increase ([lindex $starts end], $start)"
+foreach row $ordered {
+    lassign $row start held next line
+    if {[llength $starts] > 0 && $start - [lindex $starts end] < $slack} {
+        fail "$onestepPath: line $line: x_start repeats another point's ([lindex $starts end], $start)"
     }
     if {$start < $xFirst - $slack || $start > $xLast + $slack} {
         fail [format "%s: line %d: x_start %.6f V is outside the sweep, %.6f to %.6f V" \

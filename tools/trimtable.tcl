@@ -5,97 +5,89 @@ proc fail {message} {
     exit 1
 }
 
-# the map rows and their limits, as in signoff/alfin_chaos.toml and its lock
+# the map rows, their figures and limits, as in signoff/alfin_chaos.toml and its lock
 set limits {
-    map_slope {min 1.5}
-    map_fixed_point {min 0}
-    map_range {min 0}
-    map_no_short_period {max 0}
-    map_entropy {min 0.5}
-    map_settle {max 5}
+    map_slope {slope_steep min 1.5}
+    map_fixed_point {fixed_margin_mv min 0}
+    map_range {range_margin_mv min 0}
+    map_no_short_period {short_period max 0}
+    map_entropy {entropy_bits min 0.5}
+    map_settle {settle_mv max 5}
 }
 
 if {[llength $argv] == 0} {
-    fail "usage: tclsh tools/trimtable.tcl VALUES.CSV ?VALUES.CSV ...?"
+    fail "usage: tclsh tools/trimtable.tcl FOLDER ?FOLDER ...?"
 }
 
-# values.csv of signoff sim: row,where,value,unit,netlist, where as "CORNER temp=T trim_code=C vdd=V"
+# each FOLDER holds one run folder a point, named CORNER_temp_T_trim_code_C_vdd_V by signoff
+# sim, with the fit's figures in post.log; a run whose fit failed has no figures
 set points {}
-foreach path $argv {
-    if {[catch {open $path r} channel]} {
-        fail "$path: $channel"
+foreach folder $argv {
+    set runs [lsort [glob -nocomplain -types d -directory $folder *_temp_*_trim_code_*_vdd_*]]
+    if {[llength $runs] == 0} {
+        fail "$folder: no run folders"
     }
-    set lineNumber 0
-    while {[gets $channel line] >= 0} {
-        incr lineNumber
-        if {$lineNumber == 1} {
-            if {[string trim $line] ne "row,where,value,unit,netlist"} {
-                fail "$path: line 1: not the header of a values table"
-            }
-            continue
-        }
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            fail "$path: line $lineNumber: expected 5 fields, found [llength $fields]"
-        }
-        lassign $fields row where value
-        if {![dict exists $limits $row]} {
-            continue
-        }
-        set corner [lindex $where 0]
-        set temp ""; set code ""; set vdd ""
-        foreach token [lrange $where 1 end] {
-            regexp {^temp=(\S+)$} $token - temp
-            regexp {^trim_code=(\S+)$} $token - code
-            regexp {^vdd=(\S+)$} $token - vdd
-        }
-        if {$corner eq "" || $temp eq "" || $code eq "" || $vdd eq ""} {
-            fail "$path: line $lineNumber: '$where' lacks a corner, temp, trim_code or vdd"
-        }
-        if {![string is double -strict $value] || ![string is double -strict $code]} {
-            fail "$path: line $lineNumber: no number for $row"
+    foreach run $runs {
+        set name [file tail $run]
+        if {![regexp {^(.+)_temp_([-0-9.]+)_trim_code_([0-9.]+)_vdd_([0-9.]+)$} $name - corner temp code vdd]} {
+            fail "$run: not a run folder of a trim sweep"
         }
         set code [expr {int(round($code))}]
         set key [list $corner $temp $vdd]
         if {$key ni $points} {
             lappend points $key
         }
-        dict set result $key $code $row $value
+        set values {}
+        set log [file join $run post.log]
+        if {[file exists $log]} {
+            set channel [open $log r]
+            foreach line [split [read $channel] \n] {
+                if {[regexp {^(\w+) = (\S+)$} $line - figure value]} {
+                    if {![string is double -strict $value]} {
+                        fail "$log: '$line' is not a number"
+                    }
+                    dict set values $figure $value
+                }
+            }
+            close $channel
+        }
+        dict set result $key $code $values
     }
-    close $channel
-}
-if {[llength $points] == 0} {
-    fail "no map rows in [join $argv {, }]"
 }
 
 # one row a corner and point: the codes that meet every map row, and the best entropy
-puts "| corner | temperature | vdda | codes that meet every map row | codes with entropy of 0.5 bit or more | best entropy (bit), at code |"
-puts "|---|---|---|---|---|---|"
+# a code whose fit failed has no value of some rows and meets none of them
+puts "| corner | temperature | vdda | codes that meet every map row | codes with entropy of 0.5 bit or more | best entropy (bit), at code | codes without a value |"
+puts "|---|---|---|---|---|---|---|"
 foreach key $points {
     lassign $key corner temp vdd
     set good {}
     set rich {}
+    set blank {}
     set best ""
     foreach code [lsort -integer [dict keys [dict get $result $key]]] {
         set values [dict get $result $key $code]
         set ok 1
+        set missing 0
         dict for {row limit} $limits {
-            if {![dict exists $values $row]} {
-                fail "$corner $temp C $vdd V code $code: no value of $row"
+            lassign $limit figure kind bound
+            if {![dict exists $values $figure]} {
+                set missing 1
+                continue
             }
-            lassign $limit kind bound
-            set value [dict get $values $row]
+            set value [dict get $values $figure]
             if {($kind eq "min" && $value < $bound) || ($kind eq "max" && $value > $bound)} {
                 set ok 0
             }
         }
+        if {$missing} {
+            lappend blank $code
+            continue
+        }
         if {$ok} {
             lappend good $code
         }
-        set entropy [dict get $values map_entropy]
+        set entropy [dict get $values entropy_bits]
         if {$entropy >= 0.5} {
             lappend rich $code
         }
@@ -105,5 +97,7 @@ foreach key $points {
     }
     set goodText [expr {[llength $good] ? [join $good {, }] : "none"}]
     set richText [expr {[llength $rich] ? [join $rich {, }] : "none"}]
-    puts "| $corner | $temp C | $vdd V | $goodText | $richText | [lindex $best 0], at [lindex $best 1] |"
+    set blankText [expr {[llength $blank] ? [join $blank {, }] : "none"}]
+    set bestText [expr {$best eq "" ? "none" : "[lindex $best 0], at [lindex $best 1]"}]
+    puts "| $corner | $temp C | $vdd V | $goodText | $richText | $bestText | $blankText |"
 }

@@ -55,7 +55,7 @@ foreach seed {0 1} {
     puts $channel ".param seed_state = $seed"
     puts $channel [string map [list whole.dat whole_$seed.dat whole_map.dat whole_map_$seed.dat] $body]
     close $channel
-    lappend runs $seed [open "|ngspice -b $deck >& whole_$seed.log" r]
+    lappend runs $seed [open "|ngspice -b $deck >& whole_$seed.log" w]
 }
 set failed {}
 foreach {seed pipe} $runs {

@@ -401,9 +401,14 @@ test mapfit-onestep-five {five one-step points are enough} -body {
     misses [bad_input onestep five_onestep.dat [lrange $onestepLines 0 5]] {slope_steep 3 1e-3}
 } -result {}
 
-test mapfit-onestep-order {x_start not increasing} -body {
+test mapfit-onestep-order {one-step points out of order give the same figures} -body {
     set lines [lreplace $onestepLines 6 7 [lindex $onestepLines 7] [lindex $onestepLines 6]]
-    refused [bad_input onestep order_onestep.dat $lines] {line 8: x_start does not increase}
+    misses [bad_input onestep order_onestep.dat $lines] {slope_steep 3 1e-3}
+} -result {}
+
+test mapfit-onestep-repeat {two one-step points at the same x_start} -body {
+    set lines [lreplace $onestepLines 7 7 [lindex $onestepLines 6]]
+    refused [bad_input onestep repeat_onestep.dat $lines] {line 8: x_start repeats}
 } -result refused
 
 test mapfit-onestep-outside {x_start past the end of the sweep} -body {

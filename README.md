@@ -10,7 +10,8 @@ rail while asleep.
 
 The technique is the multiple-slope nonlinear transfer cell of M. Sachdev, "An Insightful
 Methodology for CMOS Logic and Analog Circuit Design with 500 mV Supply Voltage", section 4.4,
-carried to bulk nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um and 0.55 to 0.65 V.
+carried to bulk nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um and 0.55 to 0.65 V. Each hold
+stacks its two sampling capacitors on a small lift, so the loop has a gain of about two.
 
 ## Block diagram
 
@@ -19,26 +20,26 @@ carried to bulk nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um and 0.55 to 0.65 
      |                                                                       |
   +--v-----------------+   y     +--------------------+   vc_ladder          |
   | map_cell           |-------->| th_pair            |   res_high_po string |
-  | M2 cliff, 21 kohm  |         | hold A, hold B     |   lvt diode ref.     |
-  | M1 follower        |   x     | track, select,     |   trim tap tree      |
-  | M3 + 370 kohm load |<--------| bottom-plate lift  |<- vshift, vref taps  |
-  +--------+-----------+         +--------------------+   vc replica         |
+  | M2 cliff, limiter  |         | hold A, hold B,    |   lvt diode ref.     |
+  | M1 follower        |   x     | 2 units each,      |   trim tap tree      |
+  | M3 + 200 kohm load |<--------| stacked: 2y+vshift |<- vshift, vstart,    |
+  +--------+-----------+         +--------------------+   vref taps, replica |
        [nfet footer]<-wake                               [footer]<-wake      |
    chaos_core = map_cell + th_pair                                           |
      y ------> latch (sampled inputs, PMOS StrongARM) <------ vref           |
                   | q                                                        |
   clk, enable, t[3:0] --> alfin_logic: synchroniser, settle, health test --> bit, ready, fail
-                  wake, trk_a/b, sel_a/b, lift_a/b, lclk
+                  wake, preset, trk_a/b, sel_a/b, lift_a/b, lclk
 ```
 
 | block | file | ports |
 |---|---|---|
 | map cell | `circuits/map_cell.sp` | `x y vc vdda wake vss` |
-| hold pair | `circuits/th_pair.sp` | `y x vshift trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
-| core | `circuits/chaos_core.sp` | `x y vc vshift vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
+| hold pair | `circuits/th_pair.sp` | `y x vshift vstart preset trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
+| core | `circuits/chaos_core.sp` | `x y vc vshift vstart preset vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
 | latch | `circuits/latch.sp` | `inp inn clk q qb dvdd vss` |
-| bias ladder | `circuits/vc_ladder.sp` | `vdda wake t0 t1 t2 t3 vc vshift vref dvdd vss` |
-| analog top | `circuits/alfin_chaos.sp` | `vdda dvdd vss enable clk t0 t1 t2 t3 enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b lclk q` |
+| bias ladder | `circuits/vc_ladder.sp` | `vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss` |
+| analog top | `circuits/alfin_chaos.sp` | `vdda dvdd vss enable clk t0 t1 t2 t3 enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk q` |
 | logic | `rtl/alfin_logic.sv`, `rtl/alfin_cosim.sv` | see the logic's port list |
 
 ## Results
@@ -81,10 +82,13 @@ then the pending list):
     make test
 
 `make sweep-trim` runs the map bench at the 16 trim codes on every corner and writes
-`doc/trim-sweep.md`.
+`doc/trim-sweep.md`; `make crossings` runs each block's shortest bench and the whole circuit at
+the process, supply and temperature crossings and writes `doc/crossings.md`; `make layout`
+draws the core into `build/layout/chaos_core.gds`. The long sweeps take `JOBS=N` for the
+number of simulations run side by side.
 
 ## Tools
 
-The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make
-and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads
+The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make,
+Magic with the SKY130 technology files and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. The process kit is SKY130 under `$PDK_ROOT`.

@@ -2,30 +2,109 @@
 
 These notes keep each design failure met so far with its cause and fix, each attempt at a
 missed limit, and the figures that the specification asks to be recorded. Runs named
-`.ci/run` are the CI script on a clean clone, which runs `signoff run signoff/alfin_chaos.toml`;
-runs named `signoff run` are that command run by hand, and runs named `signoff sim` single
-benches. Scratch sweeps, made outside the project with throwaway decks, are named as
-such and were not kept. All figures are schematic.
+`.ci/run` are the CI script on a clean clone, which runs `signoff run` on every configuration;
+runs named `signoff run` are that command run by hand, `signoff sim` single benches and
+`make sweep-trim` the trim sweep. Scratch evaluations, made outside the project with throwaway
+scripts, are named as such and were not kept. All figures are schematic unless a row says
+extracted.
 
-## Map cell and bias
+## Map cell, holds and bias
 
-The map is g(x) = y(x) + vshift. M2 (nfet_01v8_lvt 1.4/0.35) pulls y down through 21 kohm of
-res_high_po, M1 (1.4/0.35) follows x onto y at high x, and the load is M3 (pfet_01v8_lvt
-2/0.35, gate vc) beside a 370 kohm res_high_po pull-up. The ladder hangs a 16-tap trim string
-and a divider from an lvt diode, so that vshift (0.95 of tap4) and the cliff tap follow the
-follower's threshold over process and temperature.
+Each hold samples y on two 7 um MIM units (102 fF each at typical) and, when it drives x, stacks
+them on the vshift tap, so the next x is about 2y + vshift less the charge that the stack shares
+with x. In the map cell M2 (nfet_01v8_lvt 2/0.35) pulls y down through 20 kohm of res_high_po
+and an lvt limiter that carries ten times M3's current, M1 (2/0.35, body on its source) follows
+x onto y past the vertex, and the load is a 200 kohm pull-up beside M3 (pfet_01v8_lvt 4/0.35,
+gate vc). The limiter's gate comes from a quarter-size copy of M3 into a diode, so its current
+tracks M3. The ladder is a string of 21 units of 25 kohm from VDDA down to an lvt diode. The trim
+tree picks one of taps 5 to 20 for the replica (a quarter of M2 with four times its resistor,
+loaded by a diode a quarter of M3), which sets vc so that M3 carries what M2 carries at that tap.
+One divider from the diode gives vshift at 0.30 (0.10 to 0.13 V), vstart at 0.65 and vref at
+0.90 of the diode voltage. Both holds track vstart while the logic's `preset` is high during
+SETTLE, so a wake from 0 V starts near the fixed point rather than in the trap at the top of x.
 
-### Ratiometric vshift found no common chaotic region
+### The loop gain is 1.5, not 2
 
-The first ladder took vshift as a fixed fraction of VDDA. A scratch sweep of the map over the
-tap and the vshift fraction (tap 40/64 to 57/64 of VDDA, vshift 0.40 to 0.79 of VDDA, 15
-process, supply and temperature points) found no pair that was chaotic at all four supply and
-temperature ends of any one process corner. The window in vshift moves about -0.6 mV/K and
-does not scale with VDDA. The fix was the diode reference: an lvt diode, 5.6/0.35 at about
-0.3 uA, falls about 0.75 mV/K, as the follower's gate-source drop does. With vshift hung from it
-the map was chaotic at every point but 0 C and 0.65 V, where a period-3 window sat. Hanging the
-divider on tap4 instead of the diode gave vshift the supply slope that moved that point out of
-the window.
+The one-step transient of the mapdc bench gives, at the four tt points, a least-squares loop
+map of x' = 1.51 y + 0.16 x + 0.10 V (`signoff sim mapdc --corner tt`, fitted to its 17
+one-step points). The x node carries about 15 fF of gates, select junctions and wiring against
+the stack's 50 fF, so a is 0.16 rather than the 0.14 planned, and the middle node of the stack
+(u1's top, u2's bottom plate and four switch junctions) takes the stack's own gain to about 1.8
+to 1.9. Hand runs of the one-step transient with tight tolerances gave a stack gain of 1.94 and
+a = 0.23 with M2 at 4/0.35, and 1.91 and 0.19 with M2 at 2/0.35. With M2 at 4/0.35 the bench's
+fit was 1.45 y + 0.19 x, so M2 was halved. The map rows therefore see a rising branch of 1.1 to
+1.3 and a cliff of -2.4 to -3.5 on the loop map, where the plan's trial curves assumed 1.6 and
+-5.
+
+### The curve sweep took 4 minutes a point
+
+The first version of the mapdc deck held a second copy of the core for the one-step transient,
+with its preset level from a behavioural source of time. Under signoff's ngspice settings
+(`ngbehavior=hsa`) every point of the DC sweep then needed gmin stepping, and a point took 3.5
+minutes of DC sweep where a hand run without those settings took 30 s. Removing the second core
+alone made no difference; replacing the behavioural source did. The deck now has one core,
+whose x is swept through a switch that opens 1 ns into the transient, and a PWL preset level. A
+point takes about a minute.
+
+### vref fell behind the orbit at 70 C
+
+With vref at 0.75 of the middle tap of the string, the loop map's best slicing level (mapfit's
+`vref_best_v`) sat 6 to 13 mV above vref at 0 C and 13 to 25 mV below it at 70 C at tt, and the
+bits at 70 C and 0.65 V came out one in three (`make sweep-trim`, code 11). The best levels are
+0.875 to 0.916 of the diode voltage at all four points against 0.70 to 0.78 of the middle tap,
+so vref now comes from the diode's divider at 0.90, and the middle tap's divider is gone.
+
+### Settling at ss_cold
+
+At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 9 to
+17 mV of its DC value at the codes that keep the cliff inside the hold range (`make sweep-trim`).
+At tt and ff_hot the codes chosen settle within 3.4 mV.
+
+## Missed limits and rows
+
+The map at 0.55 V and at 70 C does not give 0.5 bit of real entropy at any code. The cause is
+the vertex. Past it M1 carries (y - y_floor) / RL, so its gate-source drop grows by nUt for each
+nUt of y, and the follower only reaches 0.75 about 100 mV above the floor; at 0.55 V the orbit
+spans about 0.35 V of y, and the rounded vertex and the shoulder of the flat top take a third of
+it. With the loop's gain of 1.5 the rising branch is then barely expanding, and at 70 C, where nUt
+is a quarter larger, the loop map falls into a stable cycle of period 3 that its 1 mV of hold
+noise does not break. Its bits read 0.50 in the entropy figure (the noise makes the cycle's
+transitions look random to the Markov estimate), but the noise-free cycle search finds period 3,
+so `map_no_short_period` rejects it. The attempts:
+
+1. The cell as first retuned for the stacked hold (M2 4/0.35, 20 kohm, limiter at ten times M3,
+   250 kohm pull-up, M1 2/0.35): entropy 0.42 to 0.59 at the four tt points, periods of 3 and 7
+   at three of them, settling within 2 mV (`signoff sim mapdc --corner tt`).
+2. M2 halved to 2/0.35 to lighten x: the loop gain rose from 1.45 to 1.51; entropy 0.39 to 0.60,
+   period 3 at two points (`signoff sim mapdc --corner tt`).
+3. Units of 10 um (about 200 fF) with a 120 or 150 kohm pull-up and 10 kohm of degeneration, to
+   cut a and keep settling: settling rose to 5.6 to 6.1 mV at 0.55 V, the orbit current to 10 to
+   11 uA at 0.65 V, and entropy fell to 0.04 to 0.60 (hand runs of the mapdc deck at tt).
+4. vshift at 0.25 and 0.35 of the diode instead of 0.30: the period-3 cycle at 70 C stayed at
+   both, with the bits at exactly one in three (hand runs of the mapdc deck at tt, code 11).
+5. A scratch evaluation of the real ladder's DC curves on the measured loop map, over the vshift
+   share, the vref share and the code: no single bias reached 0.5 bit at more than 8 of the 12
+   points, and none at ff 70 C 0.55 V.
+
+A loop gain of one, the plan's fallback, would take the rising branch below one and is worse. The
+next step is a sharper vertex: a follower whose current does not start from zero at the vertex,
+or a rising branch made by a gain stage rather than a follower.
+
+MISSED_TABLE
+
+## Recorded figures
+
+MAP_FIGURES
+
+### Orbit power at tt
+
+POWER_TEXT
+
+### CI time
+
+CI_TEXT
+
+## Earlier failures of the first cut
 
 ### The bottom-plate gates oscillated
 
@@ -40,16 +119,6 @@ up 180 mV as the tail turned on, against 20 mV on vref's 1 pF. Every decision ca
 latch now samples both inputs onto equal 50 fF capacitors that open one inverter after the
 clock rises, before the tail turns on, so the kickback is common mode and stays off y.
 
-### The bits alternated and the start-up test failed
-
-With M1 and M2 at 4/0.35 and 300 fF holds, the whole circuit at tt gave 0101 for 70 clocks
-and the start-up test raised fail for a period of 2. Two causes worked together. The y node
-settled upward through the 370 kohm pull-up with a 120 ns time constant, so high outputs fell
-50 mV short, and vref sat near the fixed point, so every point above it mapped below it. The
-fix shrank M1 and M2 to 1.4/0.35 (8.5 fF on x, from a scratch ac run on the core), the holds
-to 200 fF (23 times the x node), and moved vref to 0.55 of tap4, between the fixed point and
-the vertex. The whole run at tt then met every row (`signoff sim whole --corner tt`).
-
 ### Early bits were read from an unknown state
 
 At ss_cold, `early_bits` read 1. Before the first clock edge the simulated flops of the logic
@@ -57,96 +126,11 @@ are unknown, which the bridge shows at mid-rail, exactly the threshold at DVDD =
 measure now starts at the first clock edge; the reset test of the logic covers the unknown
 state.
 
-### The trim code barely moves the map
+### The first cut's map
 
-The 370 kohm pull-up carries 0.8 uA at the cliff while M3 carries 0.1 to 0.3 uA, so the
-replica sets only a quarter of the load current. Codes 0 and 15 move the range margin by 1 to
-4 mV (scratch sweep of the map over codes at 15 points). The cliff still follows the diode,
-which is what holds it over temperature, but the trim has little left to correct. Giving M3
-the larger share needs a steeper degeneration and a higher tap, which moves every figure, and
-is left for the next round of the map.
-
-## Missed limit: hold range margin
-
-`map_range` is missed at 70 C and 0.55 V on every corner and at ss_cold 0 C 0.55 V, best
-figure -16.6 mV (ss_cold 70 C 0.55 V, `.ci/run`). The points at 70 C and 0.55 V also lock into
-short cycles (`map_no_short_period`). The margin is g(M) - x* there, the condition that the
-two bands of the orbit merge. At the three whole-circuit corners the best margin over any vshift is +19 mV
-(tt), +16 mV (ss_cold) and +13 mV (ff_hot) (scratch sweep of vshift on the map's DC curve), so
-the map shape, not the bias, sets the limit: the vertex between cliff and follower is rounded
-over about 60 mV as M1 turns on, and the cliff flattens at 70 C and 0.55 V.
-
-1. vshift as a fixed fraction of VDDA, with the tap trimmed: no pair of tap and vshift was
-   chaotic at all four ends of any process corner (scratch sweep, 15 points).
-2. vshift and the taps from an lvt diode (widths 4, 5.6, 8, 11, 16, 22 and 32 um), divider
-   top at the diode or at tap 1 to 7, vshift at 0.95 or 0.97 of that tap: at best only 70 C
-   0.55 V and ss 0 C 0.55 V stay negative, and at 70 C 0.55 V the best is -10 to -15 mV
-   (scratch sweeps of the map over 15 points each).
-3. A steeper and more degenerated cliff: 17 kohm in M2's source, and 40, 60 and 100 kohm with
-   a 500 to 800 kohm pull-up. The steeper cliff raised the margin at 70 C 0.55 V to -7 mV on
-   ff but put period-3 windows at 0 C 0.65 V, and the stronger degeneration lowered every
-   margin, to -18 mV at best at 70 C 0.55 V (scratch sweeps).
-4. M1's body tied to its source (an isolated p-well): the follower slope rose from 0.55 to
-   0.64 but the margin at 70 C fell to -18 mV (scratch sweep at tt).
-
-## Missed rows of the whole circuit at ss_cold, ff_hot and over mismatch
-
-At ss_cold the seed from 0 V reaches ready at 35.75 us and later raises fail, and the other
-seed never reaches ready; at ff_hot neither does (`.ci/run`). In 3 of the 8 mismatch samples at
-tt the online test raises fail after ready. Even at tt, where every row is met, the bits
-mostly alternate with a 00 every 4 to 8 bits (first 64 bits of the seed from 0 V:
-0101010100010101000101010001010100010101000101010101000101010001), so they carry far less
-than one bit of entropy each. In each case the bits mostly
-alternate, because the range margin of the map at that point is a few millivolts (-2 mV at
-ss_cold 0 C 0.55 V and +1 mV at ff_hot 70 C 0.65 V at the typical code) and the two bands of
-the orbit hardly merge. These rows wait on the map shape above.
-
-## Recorded figures
-
-### Map figures
-
-From `.ci/run` on a clean clone (mapdc, code 8 at tt, 15 at ss_cold, 10 at ff_hot):
-
-| corner | temperature | vdda | slope | fixed margin (mV) | range margin (mV) | shortest cycle | orbit current (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 C | 0.55 V | 3.19 | 40.9 | 7.5 | none | 2.19 |
-| tt | 0 C | 0.65 V | 3.63 | 33.9 | 40.6 | none | 2.94 |
-| tt | 70 C | 0.55 V | 2.85 | 41.2 | -11.5 | 8 | 2.08 |
-| tt | 70 C | 0.65 V | 3.27 | 35.0 | 8.8 | none | 2.46 |
-| ss_cold | 0 C | 0.55 V | 3.23 | 43.2 | -9.8 | none | 2.15 |
-| ss_cold | 0 C | 0.65 V | 3.61 | 37.3 | 27.0 | none | 3.35 |
-| ss_cold | 70 C | 0.55 V | 2.87 | 44.7 | -16.6 | 4 | 2.04 |
-| ss_cold | 70 C | 0.65 V | 3.23 | 39.1 | 15.7 | none | 2.79 |
-| ff_hot | 0 C | 0.55 V | 3.20 | 37.9 | 10.6 | none | 2.54 |
-| ff_hot | 0 C | 0.65 V | 3.57 | 32.1 | 30.2 | none | 3.33 |
-| ff_hot | 70 C | 0.55 V | 2.83 | 39.1 | -11.5 | 8 | 2.56 |
-| ff_hot | 70 C | 0.65 V | 3.17 | 33.8 | 1.7 | none | 3.19 |
-
-### Chaotic window in trim codes
-
-`make sweep-trim` (schematic, 2026-12-25) ran the map bench at the 16 codes on each corner at
-0 and 70 C and 0.55 and 0.65 V, and wrote the codes that meet every map row, with no cycle of
-8 or less, to `doc/trim-sweep.md`:
-
-| corner | 0 C, 0.55 V | 0 C, 0.65 V | 70 C, 0.55 V | 70 C, 0.65 V |
-|---|---|---|---|---|
-| tt | 0 to 15 | 0 to 15 | none | 0, 1, 5 to 15 |
-| ss_cold | none | 15 | none | 0 to 15 |
-| ff_hot | 0 to 15 | 0 to 15 | none | 7 to 13 |
-
-The codes chosen are 8 at tt, 15 at ss and 10 at ff, in the middle of each window where
-there is one. The window is wide because the code barely moves the map (see above), and it is
-empty where the map shape itself misses.
-
-### Orbit power at tt
-
-The mean VDDA power over the 128 iterations after ready is 1.56 and 1.55 uW at tt for the
-two seeds (`.ci/run`, whole). The map cell's own current, weighted over 10,000 iterations of
-its DC curve, is in the table above (`orbit_current_ua`), 2.1 to 2.9 uA at tt, and the ladder
-with its replica draws 0.36 to 0.72 uA at tt (`signoff run`, mapdc).
-
-### CI time
-
-`.ci/run` on a clean clone with an empty HOME took 665 s on 8 cores, against an aim of 30
-minutes; the signoff run in it took 615 s for the benches and 29 s for the two planted
-faults.
+The first cut closed the loop at a gain of one through a lift of about 0.39 V. Its curve was a
+smooth, logistic-like map: a cliff of 3 to 3.6, a vertex rounded over 60 to 75 mV and a rising
+branch of 0.2 to 0.6. Its hold range margin was missed at 70 C and 0.55 V on every corner and at
+ss_cold 0 C 0.55 V (best -16.6 mV, `.ci/run` of the first cut), after four recorded attempts on
+the bias, the diode reference, the degeneration and M1's body, and its bits at tt mostly
+alternated. That is the finding that moved the plan to the stacked hold above.

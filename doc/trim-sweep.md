@@ -1,18 +1,20 @@
 # Trim sweep
 
-Written by make sweep-trim from signoff sim of the mapdc bench (schematic).
+Written by make sweep-trim (tools/trimtable.tcl) from signoff sim of the mapdc bench, with
+the core extracted from its layout and the ladder and latch as schematics, at the 16 trim
+codes on every corner and point of the map rows.
 
-| corner | temperature | vdda | codes that meet every map row | worst range margin over the codes (mV) |
-|---|---|---|---|---|
-| tt | 0 C | 0.55 V | 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 5.349 |
-| tt | 0 C | 0.65 V | 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 37.788 |
-| tt | 70 C | 0.55 V | none | -13.071 |
-| tt | 70 C | 0.65 V | 0, 1, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 5.352 |
-| ss_cold | 0 C | 0.55 V | none | -9.769 |
-| ss_cold | 0 C | 0.65 V | 15 | 27.01 |
-| ss_cold | 70 C | 0.55 V | none | -16.625 |
-| ss_cold | 70 C | 0.65 V | 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 13.014 |
-| ff_hot | 0 C | 0.55 V | 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 8.898 |
-| ff_hot | 0 C | 0.65 V | 0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 27.642 |
-| ff_hot | 70 C | 0.55 V | none | -14.743 |
-| ff_hot | 70 C | 0.65 V | 7, 8, 9, 10, 11, 12, 13 | -3.126 |
+| corner | temperature | vdda | codes that meet every map row | codes with entropy of 0.5 bit or more | best entropy (bit), at code | codes without a value |
+|---|---|---|---|---|---|---|
+| tt | 0 C | 0.55 V | none | 3 | 0.5432, at 3 | none |
+| tt | 0 C | 0.65 V | none | 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11 | 0.5882, at 5 | none |
+| tt | 70 C | 0.55 V | none | none | 0.0816, at 4 | none |
+| tt | 70 C | 0.65 V | none | none | 0.2989, at 1 | none |
+| ss_cold | 0 C | 0.55 V | none | none | 0.3449, at 14 | 0, 1 |
+| ss_cold | 0 C | 0.65 V | none | 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15 | 0.5882, at 8 | none |
+| ss_cold | 70 C | 0.55 V | none | none | 0.2346, at 6 | none |
+| ss_cold | 70 C | 0.65 V | none | 1, 2, 3, 4, 5, 6, 7, 8 | 0.5196, at 8 | none |
+| ff_hot | 0 C | 0.55 V | none | none | 0.4116, at 5 | none |
+| ff_hot | 0 C | 0.65 V | none | 0, 1, 2, 3 | 0.5046, at 0 | none |
+| ff_hot | 70 C | 0.55 V | none | none | 0.0078, at 0 | none |
+| ff_hot | 70 C | 0.65 V | none | none | 0.2362, at 13 | none |
