@@ -40,6 +40,15 @@ set lines [split [read $channel] \n]
 close $channel
 set body [join [lrange $lines 1 end] \n]
 
+# the drawn core is extracted flat, and its layout labels the hold plates xhold_xa_top1 and so
+# on, so the seeds' initial conditions name those nets when the netlist is the extracted one
+set channel [open $env(SIGNOFF_NETLIST) r]
+set netlist [read $channel]
+close $channel
+if {[regexp {\mxhold_xa_top1\M} $netlist]} {
+    set body [string map {xcore.xhold.xa. xcore.xhold_xa_ xcore.xhold.xb. xcore.xhold_xb_} $body]
+}
+
 # one run a seed: both holds at 0 V, then hold A at 0.45 V and hold B at 0.15 V. The two
 # seeds run side by side, one ngspice each, which halves the bench's time
 cd $folder

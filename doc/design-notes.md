@@ -54,11 +54,26 @@ bits at 70 C and 0.65 V came out one in three (`make sweep-trim`, code 11). The 
 0.875 to 0.916 of the diode voltage at all four points against 0.70 to 0.78 of the middle tap,
 so vref now comes from the diode's divider at 0.90, and the middle tap's divider is gone.
 
+### The drawn core loses a sixth of the loop gain
+
+On the extracted core the same fit gives x' = 1.23 to 1.28 y + 0.15 to 0.18 x at the four tt
+points (`make sweep-trim`, code 11), against 1.51 y + 0.16 x on the schematic. The extraction
+puts 13 fF of wiring on x, about 7 fF of it the run between the two holds' select gates, and
+16 to 17 fF on each of the stack's middle nodes (u1's top plate and u2's bottom plate with their
+straps and switch junctions), where the schematic carried 2 to 4 fF. The middle node's
+capacitance divides the stack's gain, so the loop's gain on y falls to about 1.25, the rising
+branch of the loop map to about 1.0, and the map rows that the schematic met at 0.65 V are lost
+with it. The layout's next revision must move both select gates under the array's centre and
+shorten the straps of the middle node; the extracted loads are in the layout's extraction under
+`build/`.
+
 ### Settling at ss_cold
 
-At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 9 to
-17 mV of its DC value at the codes that keep the cliff inside the hold range (`make sweep-trim`).
-At tt and ff_hot the codes chosen settle within 3.4 mV.
+At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 15 to
+21 mV of its DC value at 0.55 V at the codes that keep the cliff inside the hold range, on the
+extracted core (`make sweep-trim`, codes 13 to 15). The largest error is on the steps that start
+from the top of the range, where M2 is off and the pull-up alone charges the tracking hold and
+y's 26 fF of extracted wiring. At tt and ff_hot the codes chosen settle within 3.5 mV.
 
 ## Missed limits and rows
 
