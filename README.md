@@ -44,30 +44,37 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of 2026-12-25, which runs
-`signoff run signoff/alfin_chaos.toml` on the schematics (no block is drawn yet). Rows that are not met
-are listed with their reasons in `signoff/pending`.
+Every figure below comes from `make signoff` run by hand on 2026-12-25 at the commit that CI
+then ran (the same `signoff run` of both configurations that `.ci/run` makes). The map and
+whole-circuit rows run on the core extracted from its layout, with the ladder and the latch as
+schematics; the offset and sleep rows run on schematics. Rows that are not met are listed with
+their reasons in `signoff/pending`, and the design notes give each attempt.
 
-| figure | limit | result | corner |
-|---|---|---|---|
-| enable to ready | at most 40 us | 35.75 us | tt, both seeds |
-| ones fraction, 128 bits | 0.35 to 0.65 | 0.391 and 0.406 | tt, both seeds |
-| cycles of period 8 or less | none | none | tt, both seeds |
-| fail raised, bits before ready | none | none | tt, both seeds |
-| analog rail power, running | at most 4 uW | 1.56 uW | tt |
-| analog rail sleep current | at most 50 nA | 0.098 nA | ff_hot |
-| comparator offset sigma | at most 10 mV | 5.91 mV | tt, 30 mismatch samples |
-| map cliff slope | at least 1.5 | 2.83 to 3.63 | 3 corners at 0/70 C, 0.55/0.65 V |
-| fixed point inside the cliff | at least 0 mV | 32.1 to 44.7 mV | same 12 points |
-| hold range margin | at least 0 mV | -16.6 to 40.6 mV, missed at 4 points | same 12 points |
-| map cycles of period 8 or less | none | none at 9 points, period 4 or 8 at 70 C 0.55 V | same 12 points |
-| logic testbench and reset test | no failure, no unknown | 27 cases, 0 failures, 0 unknown | Icarus |
-| whole circuit at ss_cold and ff_hot | ready, no fail | ready never rises on 3 of 4 seeds | not met |
-| whole circuit over mismatch | 8 samples | 5 of 8 met, 3 raise fail after ready | not met |
+| figure | limit | result | netlist | corner |
+|---|---|---|---|---|
+| enable to ready | at most 40 us | 35.75 us | extracted core | tt, both seeds |
+| ones fraction, 128 bits | 0.35 to 0.65 | 0.375 and 0.398 | extracted core | tt, both seeds |
+| cycles of period 8 or less | none | none | extracted core | tt, both seeds |
+| fail raised, bits before ready | none | none | extracted core | tt, both seeds |
+| whole circuit at ss_cold | ready, no fail, 128 bits | ready at 35.75 us, fail after ready on the seed from 0 V | extracted core | not met |
+| whole circuit at ff_hot | ready, no fail, 128 bits | the seed from hold A at 0.45 V never reaches ready | extracted core | not met |
+| whole circuit over mismatch | 8 samples | 6 met (ones 0.375 to 0.453), 2 take no 128 bits | extracted core | tt, not met |
+| analog rail power, running | at most 4 uW | 2.56 and 2.60 uW | extracted core | tt |
+| analog rail sleep current | at most 50 nA | 1.83 nA | schematic | ff_hot |
+| comparator offset sigma | at most 10 mV | 5.91 mV | schematic | tt, 30 mismatch samples |
+| map cliff slope | at least 1.5 | 1.82 to 2.70 | extracted core | 3 corners at 0/70 C, 0.55/0.65 V |
+| fixed point inside the cliff | at least 0 mV | 67.6 to 90.2 mV | extracted core | same 12 points |
+| hold range margin | at least 0 mV | -24.5 to 34.9 mV, missed at 5 points | extracted core | same 12 points |
+| loop-map entropy (project row) | at least 0.5 bit | 0.01 to 0.50 bit | extracted core | same 12 points, not met |
+| loop-map cycles of period 8 or less (project row) | none | period 3 at 0 C 0.65 V, period 8 at ff_hot 70 C 0.55 V | extracted core | same 12 points, not met |
+| settling of y (project row) | at most 5 mV | 0.1 to 3.5 mV, 18.4 mV at ss_cold 0 C 0.55 V | extracted core | same 12 points |
+| core map slope (`chaos_core`) | at least 1.5 | met at all 12 points; DRC and LVS clean | extracted core | 3 corners, 4 points |
+| logic testbench and reset test | no failure, no unknown | 27 cases, 0 failures, 0 unknown | RTL | Icarus |
 
-The bits at tt meet the rows but mostly alternate, with a 00 every 4 to 8 bits, so they carry
-far less than one bit of entropy each; the design notes give the cause. The model, the drawn
-core, the logic flow, the layout and model faults and the datasheet are not built yet.
+The bits meet the rows at tt but mostly alternate, so they carry far less than one bit each.
+The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its
+rising branch barely expands; the design notes give the cause and the next steps. The model, the
+logic flow, the model's fault and the datasheet are not built yet.
 
 ## Use
 

@@ -77,21 +77,23 @@ y's 26 fF of extracted wiring. At tt and ff_hot the codes chosen settle within 3
 
 ## Missed limits and rows
 
-The map at 0.55 V and at 70 C does not give 0.5 bit of real entropy at any code. The cause is
-the vertex. Past it M1 carries (y - y_floor) / RL, so its gate-source drop grows by nUt for each
-nUt of y, and the follower only reaches 0.75 about 100 mV above the floor; at 0.55 V the orbit
-spans about 0.35 V of y, and the rounded vertex and the shoulder of the flat top take a third of
-it. With the loop's gain of 1.5 the rising branch is then barely expanding, and at 70 C, where nUt
-is a quarter larger, the loop map falls into a stable cycle of period 3 that its 1 mV of hold
-noise does not break. Its bits read 0.50 in the entropy figure (the noise makes the cycle's
-transitions look random to the Markov estimate), but the noise-free cycle search finds period 3,
-so `map_no_short_period` rejects it. The attempts:
+On the extracted core the map gives at most 0.34 bit at the corners' own points and at most 0.50
+bit anywhere, where the 0.50 comes from a cycle of period 3 that the noise dithers (table below).
+Two causes add. First the vertex: past it M1 carries (y - y_floor) / RL, so its gate-source drop
+grows by nUt for each nUt of y, and the follower only reaches 0.75 about 100 mV above the floor.
+At 0.55 V the orbit spans about 0.35 V of y, and the rounded vertex and the shoulder of the flat
+top take a third of it. Second the loop gain: 1.5 on the schematic and 1.25 on the extracted core
+(above), so the rising branch of the loop map is barely expanding, and at 70 C, where nUt is a
+quarter larger, it does not expand at all. The bits then mostly alternate (lag-1 of -0.5 to
+-1.0), or fall into a cycle of period 3 at 0.65 V, whose bits read 0.50 in the entropy figure
+because the noise makes the cycle's transitions look random to the Markov estimate; the noise-free
+cycle search finds it, so `map_no_short_period` rejects it. The attempts:
 
 1. The cell as first retuned for the stacked hold (M2 4/0.35, 20 kohm, limiter at ten times M3,
-   250 kohm pull-up, M1 2/0.35): entropy 0.42 to 0.59 at the four tt points, periods of 3 and 7
-   at three of them, settling within 2 mV (`signoff sim mapdc --corner tt`).
+   250 kohm pull-up, M1 2/0.35), on the schematic: entropy 0.42 to 0.59 at the four tt points,
+   periods of 3 and 7 at three of them, settling within 2 mV (`signoff sim mapdc --corner tt`).
 2. M2 halved to 2/0.35 to lighten x: the loop gain rose from 1.45 to 1.51; entropy 0.39 to 0.60,
-   period 3 at two points (`signoff sim mapdc --corner tt`).
+   period 3 at two points (`signoff sim mapdc --corner tt`, schematic).
 3. Units of 10 um (about 200 fF) with a 120 or 150 kohm pull-up and 10 kohm of degeneration, to
    cut a and keep settling: settling rose to 5.6 to 6.1 mV at 0.55 V, the orbit current to 10 to
    11 uA at 0.65 V, and entropy fell to 0.04 to 0.60 (hand runs of the mapdc deck at tt).
@@ -100,24 +102,75 @@ so `map_no_short_period` rejects it. The attempts:
 5. A scratch evaluation of the real ladder's DC curves on the measured loop map, over the vshift
    share, the vref share and the code: no single bias reached 0.5 bit at more than 8 of the 12
    points, and none at ff 70 C 0.55 V.
+6. The trim sweep on the schematic and then on the extracted core, with vref moved to follow the
+   orbit: on the schematic every code left at least one point with a short cycle at every corner,
+   and on the extracted core no code meets every map row at any point (`doc/trim-sweep.md`).
 
 A loop gain of one, the plan's fallback, would take the rising branch below one and is worse. The
-next step is a sharper vertex: a follower whose current does not start from zero at the vertex,
-or a rising branch made by a gain stage rather than a follower.
+next steps are a layout that keeps x and the stack's middle nodes near their schematic loads, and
+a sharper vertex: a follower whose current does not start from zero at the vertex, or a rising
+branch made by a gain stage rather than a follower.
 
-MISSED_TABLE
+The rows missed, with their best figures at the chosen codes, are in `signoff/pending`:
+`map_range` (-24.5 mV at ff_hot 70 C 0.55 V; missed at 5 of the 12 points), `map_no_short_period`
+(cycles of period 3 at 0.65 V and 0 C on every corner and of period 8 at ff_hot 70 C 0.55 V),
+`map_entropy` (0.01 to 0.50 bit) and `map_settle` (18.4 mV at ss_cold 0 C 0.55 V, met at the other
+11 points). The whole circuit on the extracted core (`make signoff` by hand, the same
+run as CI) reaches ready at 35.75 us at tt and ss_cold and meets every row at tt, with ones
+fractions of 0.375 and 0.398, but its bits mostly alternate (first bits from 0 V:
+0100101010100101001010101001010101001010000101000001010010101010). At ss_cold the seed from 0 V
+raises fail after ready, at ff_hot the seed from hold A at 0.45 V never reaches ready, and over
+mismatch samples 3 and 5 do the same, so the rows of all three corners and of mismatch are
+pending. These follow from the map.
 
 ## Recorded figures
 
-MAP_FIGURES
+### Map figures
+
+From `make sweep-trim` on the extracted core, at the code chosen for each process corner (the
+same netlists and deck as the CI run). The slope and the fixed-point, range and chaos margins
+are taken on the loop map, the DC curve corrected to the one-step transient; the entropy is the
+lesser of the most-common-value and Markov estimates of the vref bits along 10^5 iterations
+with the hold noise that `.noise` estimates (1.0 to 1.2 mV rms on x); the shortest cycle is
+searched without noise.
+
+| corner | temp | vdda | code | slope | fixed margin (mV) | range margin (mV) | shortest cycle | entropy (bit) | Lyapunov (bit) | chaos margin (mV) | ones | lag-1 | settling (mV) | orbit current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 C | 0.55 V | 11 | 2.07 | 79.9 | 13.5 | none | 0.33 | 0.49 | -43 | 0.39 | -0.64 | 2.4 | 1.97 |
+| tt | 0 C | 0.65 V | 11 | 2.53 | 74.7 | 17.3 | 3 | 0.50 | -1.19 | 4 | 0.33 | -0.50 | 0.1 | 5.55 |
+| tt | 70 C | 0.55 V | 11 | 1.91 | 87.6 | -15.2 | none | 0.01 | 0.08 | -85 | 0.50 | -1.00 | 0.2 | 3.12 |
+| tt | 70 C | 0.65 V | 11 | 2.17 | 67.6 | 3.4 | none | 0.20 | 0.50 | -30 | 0.57 | -0.77 | 0.2 | 5.08 |
+| ss_cold | 0 C | 0.55 V | 14 | 1.96 | 81.2 | 13.3 | none | 0.34 | 0.50 | -21 | 0.38 | -0.62 | 18.4 | 1.44 |
+| ss_cold | 0 C | 0.65 V | 14 | 2.70 | 77.0 | -4.7 | 3 | 0.50 | -0.41 | 27 | 0.33 | -0.50 | 0.4 | 5.17 |
+| ss_cold | 70 C | 0.55 V | 14 | 2.04 | 90.2 | -3.6 | none | 0.03 | 0.35 | -56 | 0.49 | -0.97 | 1.1 | 2.57 |
+| ss_cold | 70 C | 0.65 V | 14 | 2.29 | 72.2 | 26.7 | none | 0.16 | 0.48 | -37 | 0.47 | -0.80 | 0.2 | 4.81 |
+| ff_hot | 0 C | 0.55 V | 4 | 1.86 | 73.4 | -11.1 | none | 0.05 | 0.31 | -200 | 0.48 | -0.94 | 3.5 | 2.04 |
+| ff_hot | 0 C | 0.65 V | 4 | 2.50 | 69.1 | 34.9 | 3 | 0.49 | -0.39 | -5 | 0.34 | -0.51 | 0.2 | 5.03 |
+| ff_hot | 70 C | 0.55 V | 4 | 1.82 | 83.2 | -24.5 | 8 | 0.01 | -0.09 | -200 | 0.50 | -1.00 | 0.2 | 3.24 |
+| ff_hot | 70 C | 0.65 V | 4 | 2.19 | 67.8 | 3.0 | none | 0.10 | 0.45 | -81 | 0.53 | -0.88 | 0.2 | 4.82 |
+
 
 ### Orbit power at tt
 
-POWER_TEXT
+The mean VDDA power over the 128 iterations after ready is 2.60 and 2.56 uW at tt for the two
+seeds, and 2.47 to 2.89 uW over the 8 mismatch samples (`make signoff`, extracted core), within
+the 4 uW limit and the 3 uW budget. The map cell's own current, weighted over the loop map's
+orbit, is in the table above (`orbit_current_ua`); the ladder with its replica draws about
+0.5 uA at tt.
 
 ### CI time
 
-CI_TEXT
+`make signoff` by hand took 24 minutes on 8 cores with both configurations side by side
+(alfin_chaos 1382 s of benches and 50 s of faults, chaos_core 421 s and 469 s). The whole bench
+is most of it: each whole run is a 112 us transient at a 1 ns step, about 140,000 points, 4 to 5
+minutes a seed on an idle core, and the configuration runs 11 of them (three corners and eight
+mismatch samples), two seeds each. The seeds now run side by side, which halved `make demo`
+from 8.5 to 4 minutes, and the two configurations run side by side so that each fills the other's
+idle cores. A coarser step was tried and rejected: a 5 ns limit ran 2.3 times faster but moved
+the first held value by 1.1 mV, and the chaotic orbit apart within ten clocks. The mapdc bench
+takes about a minute a point after its DC sweep stopped needing gmin stepping (above), and the
+circuit fault now aims at the sleep bench, one run at ff_hot, instead of the map rows' 12 points
+on three corners. The `.ci/run` time on a clean clone is given below.
 
 ## Earlier failures of the first cut
 
