@@ -96,10 +96,29 @@ proc hold_noise {count sigma} {
     return [lrange $values 0 $count-1]
 }
 
+# the state after the warm-up steps of the noisy orbit of E + d from the middle of the sweep
+proc warm_start {d} {
+    global lineA lineB gridFirst gridLast gridScale warmNoise
+    set as $lineA
+    set bs $lineB
+    set first $gridFirst
+    set end $gridLast
+    set scale $gridScale
+    set x [expr {0.5 * ($first + $end)}]
+    foreach noise $warmNoise {
+        set i [expr {int(($x - $first) * $scale)}]
+        set x [expr {[lindex $as $i] + [lindex $bs $i] * $x + $d + $noise}]
+        if {$x < $first || $x > $end} {
+            set x [expr {$x < $first ? $first : $end}]
+        }
+    }
+    return $x
+}
+
 # held y along the noisy orbit of E + d, the lesser of each adjacent pair, and the sum of
 # log2 |E'| on the way
 proc orbit_trace {d} {
-    global lineA lineB lineC lineD lineLog gridFirst gridLast gridScale warmNoise mainNoise
+    global lineA lineB lineC lineD lineLog gridFirst gridLast gridScale mainNoise
     set as $lineA
     set bs $lineB
     set cs $lineC
@@ -109,14 +128,7 @@ proc orbit_trace {d} {
     set end $gridLast
     set scale $gridScale
 
-    set x [expr {0.5 * ($first + $end)}]
-    foreach noise $warmNoise {
-        set i [expr {int(($x - $first) * $scale)}]
-        set x [expr {[lindex $as $i] + [lindex $bs $i] * $x + $d + $noise}]
-        if {$x < $first || $x > $end} {
-            set x [expr {$x < $first ? $first : $end}]
-        }
-    }
+    set x [warm_start $d]
 
     set held {}
     set pairLows {}
@@ -139,7 +151,7 @@ proc orbit_trace {d} {
 
 # bit counts at vref along the noisy orbit of E + d, in the same steps as orbit_trace
 proc orbit_counts {d} {
-    global lineA lineB lineC lineD gridFirst gridLast gridScale warmNoise mainNoise vref
+    global lineA lineB lineC lineD gridFirst gridLast gridScale mainNoise vref
     set as $lineA
     set bs $lineB
     set cs $lineC
@@ -149,14 +161,7 @@ proc orbit_counts {d} {
     set scale $gridScale
     set threshold $vref
 
-    set x [expr {0.5 * ($first + $end)}]
-    foreach noise $warmNoise {
-        set i [expr {int(($x - $first) * $scale)}]
-        set x [expr {[lindex $as $i] + [lindex $bs $i] * $x + $d + $noise}]
-        if {$x < $first || $x > $end} {
-            set x [expr {$x < $first ? $first : $end}]
-        }
-    }
+    set x [warm_start $d]
 
     set i [expr {int(($x - $first) * $scale)}]
     set firstBit [expr {[lindex $cs $i] + [lindex $ds $i] * $x > $threshold}]

@@ -44,8 +44,9 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 
 ## Results
 
-Every figure below comes from `make signoff` run by hand on 2026-12-25 at the commit that CI
-then ran (the same `signoff run` of both configurations that `.ci/run` makes). The map and
+Every figure below comes from `make signoff` run by hand on 2026-12-25, and `.ci/run` on a clean
+clone of the same design gave the same rows (SIGNOFF OPEN for alfin_chaos, SIGNOFF PASS for
+chaos_core, 24 minutes on 8 cores). The map and
 whole-circuit rows run on the core extracted from its layout, with the ladder and the latch as
 schematics; the offset and sleep rows run on schematics. Rows that are not met are listed with
 their reasons in `signoff/pending`, and the design notes give each attempt.

@@ -170,7 +170,10 @@ idle cores. A coarser step was tried and rejected: a 5 ns limit ran 2.3 times fa
 the first held value by 1.1 mV, and the chaotic orbit apart within ten clocks. The mapdc bench
 takes about a minute a point after its DC sweep stopped needing gmin stepping (above), and the
 circuit fault now aims at the sleep bench, one run at ff_hot, instead of the map rows' 12 points
-on three corners. The `.ci/run` time on a clean clone is given below.
+on three corners. `.ci/run` on a clean clone with an empty HOME took 24 minutes 7 s on 8 cores (make test 1448 s;
+alfin_chaos 1372 s of benches and 53 s of faults, chaos_core 427 s and 463 s side by side),
+against the aim of 30 minutes, and ended SIGNOFF OPEN for alfin_chaos and SIGNOFF PASS for
+chaos_core.
 
 ## Earlier failures of the first cut
 
