@@ -75,7 +75,7 @@ signoff: build
 test: build tools-test logic-test signoff
 
 demo: build
-	@$(TCLSH) tools/demo.tcl
+	@SIGNOFF=$(SIGNOFF) $(TCLSH) tools/demo.tcl
 
 # signoff sim exits 1 when a row is missed, as some codes must be, so a finished sweep is
 # told by its last line; each corner keeps its own folder and table of row values

@@ -6,13 +6,14 @@ set root [pwd]
 set out [file join $root build demo]
 set folder [file join $out spec whole tt]
 set log [file join $root build demo.log]
+set signoff [expr {[info exists env(SIGNOFF)] ? $env(SIGNOFF) : "signoff"}]
 
 puts "== whole circuit with its logic at tt (0.60 V, 1.80 V, 27 C), trim code of the typical corner"
 puts "   two seeds of 112 us side by side: both holds at 0 V, and hold A at 0.45 V with B at 0.15 V"
 puts "   signoff sim signoff/alfin_chaos.toml whole --corner tt --samples 0 --out build/demo"
 flush stdout
 
-set pid [exec signoff sim signoff/alfin_chaos.toml whole --corner tt --samples 0 --out $out >& $log &]
+set pid [exec $signoff sim signoff/alfin_chaos.toml whole --corner tt --samples 0 --out $out >& $log &]
 set start [clock seconds]
 
 # a finished child stays as a zombie until reaped, so its state is read as well

@@ -72,8 +72,9 @@ foreach {seed pipe} $runs {
         lappend failed $seed
     }
 }
-foreach seed $failed {
-    fail "seed $seed: ngspice failed, see [file join $folder whole_$seed.log]"
+if {[llength $failed]} {
+    set seed [lindex $failed 0]
+    fail "seed [join $failed { and }]: ngspice failed, see [file join $folder whole_$seed.log]"
 }
 foreach seed {0 1} {
     set channel [open whole_$seed.log r]
