@@ -21,9 +21,10 @@ xladder vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd 0 vc_ladder
 
 * core
 * for the curve x is swept from a source through a switch that opens 1 ns into the transient.
-* In each 1.25 us period of the transient both holds are preset to the next of 17 levels across
-* the hold range, then hold A drives x for one window while hold B tracks y, then B drives x
-* while A tracks; the switch drives are the logic's, with its output drive
+* In each 1.25 us period of the transient both holds are preset to the next level, then hold A
+* drives x for one window while hold B tracks y, then B drives x while A tracks; the switch
+* drives are the logic's, with its output drive. The levels are the 17 across the hold range and
+* two that the control block takes from the curve (below); it writes them into vpre
 vx x_drive 0 dc 0 ac 1
 vconnect connect 0 pwl(0 1 1n 1 2n 0)
 sx x x_drive connect 0 sweep_switch
@@ -32,23 +33,7 @@ sx x x_drive connect 0 sweep_switch
 .param levels = 17
 .param level0 = 0.02
 .param rise = {(vdd - 0.03) / (levels - 1)}
-vpre preset_level 0 pwl(0 {level0}
-+ {1 * period} {level0 + 0 * rise} {1 * period + 20n} {level0 + 1 * rise}
-+ {2 * period} {level0 + 1 * rise} {2 * period + 20n} {level0 + 2 * rise}
-+ {3 * period} {level0 + 2 * rise} {3 * period + 20n} {level0 + 3 * rise}
-+ {4 * period} {level0 + 3 * rise} {4 * period + 20n} {level0 + 4 * rise}
-+ {5 * period} {level0 + 4 * rise} {5 * period + 20n} {level0 + 5 * rise}
-+ {6 * period} {level0 + 5 * rise} {6 * period + 20n} {level0 + 6 * rise}
-+ {7 * period} {level0 + 6 * rise} {7 * period + 20n} {level0 + 7 * rise}
-+ {8 * period} {level0 + 7 * rise} {8 * period + 20n} {level0 + 8 * rise}
-+ {9 * period} {level0 + 8 * rise} {9 * period + 20n} {level0 + 9 * rise}
-+ {10 * period} {level0 + 9 * rise} {10 * period + 20n} {level0 + 10 * rise}
-+ {11 * period} {level0 + 10 * rise} {11 * period + 20n} {level0 + 11 * rise}
-+ {12 * period} {level0 + 11 * rise} {12 * period + 20n} {level0 + 12 * rise}
-+ {13 * period} {level0 + 12 * rise} {13 * period + 20n} {level0 + 13 * rise}
-+ {14 * period} {level0 + 13 * rise} {14 * period + 20n} {level0 + 14 * rise}
-+ {15 * period} {level0 + 14 * rise} {15 * period + 20n} {level0 + 15 * rise}
-+ {16 * period} {level0 + 15 * rise} {16 * period + 20n} {level0 + 16 * rise})
+vpre preset_level 0 pwl(0 {level0} 1 {level0})
 xcore x y vc vshift preset_level preset vdda_core wake trk_a trk_b sel_a sel_b lift_a lift_b
 + dvdd 0 chaos_core
 xslicer y vref lclk q qb dvdd 0 latch
@@ -70,7 +55,8 @@ rtrk_a trk_a_drive trk_a 2k
 rlclk lclk_drive lclk 2k
 .csparam step_period = {period}
 .csparam step_count = {levels}
-.csparam step_stop = {levels * period}
+.csparam level_first = {level0}
+.csparam level_rise = {rise}
 
 .control
 set wr_singlescale
@@ -111,19 +97,55 @@ setplot $curve
 let noise_v = 2 * {$noise}.onoise_total
 print noise_v
 
+* preset levels
+* the 17 across the hold range give the one-step points. Two more give the loop's largest
+* steps: level_v stacks to the vertex x_v, so the next x is about m = g(x_v) and the hold that
+* then tracks y starts from level_v, as in the loop after x_v; level_m is the y of the vertex,
+* which stacks to about m
+meas dc x_vertex min_at y_dc
+meas dc y_floor min y_dc
+let level_v = (x_vertex - vshift_v) / 2
+let level_m = y_floor
+let period_count = step_count + 2
+let k = 0
+set preset_pwl = ""
+while k < period_count
+  let level = level_first + k * level_rise
+  if k = step_count
+    let level = level_v
+  end
+  if k = step_count + 1
+    let level = level_m
+  end
+  let t_change = k * step_period
+  let t_level = k * step_period + 20n
+  if k = 0
+    set preset_pwl = "0 $&level"
+  else
+    set preset_pwl = "$preset_pwl $&t_change $&level_before $&t_level $&level"
+  end
+  let level_before = level
+  let k = k + 1
+end
+alter @vpre[pwl] = [ $preset_pwl ]
+
 * one step from each preset level
-* a failed measure leaves the sentinel, which the fit rejects
+* a failed measure leaves the sentinel, which the fit rejects. Each period's second window
+* is a settling step from the level on to the DC value at the next x; the two periods of the
+* largest steps add their first window too, x held at x_v or m from its own level
 save v(x) v(y)
+let step_stop = period_count * step_period
 tran 2n $&step_stop
 set step = $curplot
 setplot $curve
-let x_start = vector(step_count) * 0 + 1e301
+let x_start = vector(period_count) * 0 + 1e301
 let y_held = x_start
 let x_next = x_start
 let y_end = x_start
-let y_settled = x_start
+let y_held_dc = x_start
+let y_end_dc = x_start
 let k = 0
-while k < step_count
+while k < period_count
   let t_start = k * step_period + 690n
   let t_held = k * step_period + 699n
   let t_next = k * step_period + 1190n
@@ -143,22 +165,36 @@ while k < step_count
   let y_held[k] = {$step}.yh_at
   let x_next[k] = {$step}.xn_at
   let y_end[k] = {$step}.ye_at
-  let x_settled = {$step}.xn_at
+  let x_at = {$step}.xs_at
   unlet yd_at
-  meas dc yd_at find y_dc at=$&x_settled
-  let y_settled[k] = yd_at
+  meas dc yd_at find y_dc at=$&x_at
+  let y_held_dc[k] = yd_at
+  let x_at = {$step}.xn_at
+  unlet yd_at
+  meas dc yd_at find y_dc at=$&x_at
+  let y_end_dc[k] = yd_at
   let k = k + 1
 end
 
 setplot new
-let x_start = {$curve}.x_start
-let y_held = {$curve}.y_held
-let x_next = {$curve}.x_next
+let x_start = {$curve}.x_start[0,step_count - 1]
+let y_held = {$curve}.y_held[0,step_count - 1]
+let x_next = {$curve}.x_next[0,step_count - 1]
 setscale x_start
 wrdata onestep.dat y_held x_next
 setplot new
-let y_end = {$curve}.y_end
-let y_dc = {$curve}.y_settled
+let y_end = vector(step_count + 4) * 0
+let y_dc = y_end
+let k = 0
+while k < step_count + 2
+  let y_end[k] = {$curve}.y_end[k]
+  let y_dc[k] = {$curve}.y_end_dc[k]
+  let k = k + 1
+end
+let y_end[step_count + 2] = {$curve}.y_held[step_count]
+let y_dc[step_count + 2] = {$curve}.y_held_dc[step_count]
+let y_end[step_count + 3] = {$curve}.y_held[step_count + 1]
+let y_dc[step_count + 3] = {$curve}.y_held_dc[step_count + 1]
 setscale y_end
 wrdata settle.dat y_dc
 setplot new

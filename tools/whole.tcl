@@ -73,8 +73,21 @@ foreach {seed pipe} $runs {
     }
 }
 if {[llength $failed]} {
+    # the deck's own error lines say why it stopped, such as ready never rising
+    set reasons {}
+    foreach seed $failed {
+        set reason "ngspice failed"
+        if {![catch {open whole_$seed.log r} channel]} {
+            set found [regexp -all -inline -line {^error: .*$} [read $channel]]
+            close $channel
+            if {[llength $found]} {
+                set reason [regsub -all {error: } [join $found {; }] {}]
+            }
+        }
+        lappend reasons "seed $seed: $reason"
+    }
     set seed [lindex $failed 0]
-    fail "seed [join $failed { and }]: ngspice failed, see [file join $folder whole_$seed.log]"
+    fail "[join $reasons {, }]; see [file join $folder whole_$seed.log]"
 }
 foreach seed {0 1} {
     set channel [open whole_$seed.log r]

@@ -70,11 +70,14 @@ their reasons in `signoff/pending`, and the design notes give each attempt.
 | loop-map cycles of period 8 or less (project row) | none | period 3 at 0 C 0.65 V, period 8 at ff_hot 70 C 0.55 V | extracted core | same 12 points, not met |
 | settling of y (project row) | at most 5 mV | 0.1 to 3.5 mV, 18.4 mV at ss_cold 0 C 0.55 V | extracted core | same 12 points |
 | core map slope (`chaos_core`) | at least 1.5 | met at all 12 points; DRC and LVS clean | extracted core | 3 corners, 4 points |
+| crossings, outside CI | every row | offset and sleep met at all 8; map entropy missed at all 8; whole circuit takes 128 bits at 3 of 8 | extracted core | `make crossings`, `doc/crossings.md` |
 | logic testbench and reset test | no failure, no unknown | 27 cases, 0 failures, 0 unknown | RTL | Icarus |
 
 The bits meet the rows at tt but mostly alternate, so they carry far less than one bit each.
 The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its
-rising branch barely expands; the design notes give the cause and the next steps. The model, the
+rising branch barely expands; a scratch evaluation on the measured curves finds that a gain of
+about 1.75 would serve the present cell, and the design notes give the cause, eight attempts and
+the next step. The model, the
 logic flow, the model's fault and the datasheet are not built yet.
 
 ## Use

@@ -41,72 +41,76 @@ once and without mismatch. Their figure is listed from that run as not judged.
 
 ## Results
 
-At the crossings 76 rows were met, 16 missed and 28 gave no value, a row being counted once at
-each crossing. 28 of the 32 runs finished, in 82 minutes of run time, two at a time.
+At the crossings 65 rows were met, 14 missed and 41 gave no value, a row being counted once at
+each crossing. 32 of the 32 runs finished, in 56 minutes of run time, two at a time.
 
 ### mapdc
 
 | crossing | row | figure | value | limit | result |
 |---|---|---|---|---|---|
-| ss_hot | map_slope | slope_steep | 3.1325 | at least 1.5 | met |
-| ss_hot | map_fixed_point | fixed_margin_mv | 61.557 mV | at least 0 mV | met |
-| ss_hot | map_range | range_margin_mv | 45.674 mV | at least 0 mV | met |
+| ss_hot | map_slope | slope_steep | 2.3033 | at least 1.5 | met |
+| ss_hot | map_fixed_point | fixed_margin_mv | 71.01 mV | at least 0 mV | met |
+| ss_hot | map_range | range_margin_mv | 28.143 mV | at least 0 mV | met |
 | ss_hot | map_no_short_period | short_period | 0 | at most 0 | met |
-| ss_hot | map_entropy | entropy_bits | 0.7174 | at least 0.5 | met |
-| ss_hot | map_settle | settle_mv | 3.198 mV | at most 5 mV | met |
-| ff_cold | map_slope | slope_steep | 2.3623 | at least 1.5 | met |
-| ff_cold | map_fixed_point | fixed_margin_mv | 53.955 mV | at least 0 mV | met |
-| ff_cold | map_range | range_margin_mv | 66.774 mV | at least 0 mV | met |
-| ff_cold | map_no_short_period | short_period | 3 | at most 0 | missed |
-| ff_cold | map_entropy | entropy_bits | 0.5045 | at least 0.5 | met |
-| ff_cold | map_settle | settle_mv | 2.596 mV | at most 5 mV | met |
-| tt_cold | map_slope | slope_steep | 2.7443 | at least 1.5 | met |
-| tt_cold | map_fixed_point | fixed_margin_mv | 52.716 mV | at least 0 mV | met |
-| tt_cold | map_range | range_margin_mv | 58.69 mV | at least 0 mV | met |
-| tt_cold | map_no_short_period | short_period | 5 | at most 0 | missed |
-| tt_cold | map_entropy | entropy_bits | 0.6928 | at least 0.5 | met |
-| tt_cold | map_settle | settle_mv | 4.467 mV | at most 5 mV | met |
-| tt_hot | map_slope | slope_steep | 2.7794 | at least 1.5 | met |
-| tt_hot | map_fixed_point | fixed_margin_mv | 62.204 mV | at least 0 mV | met |
-| tt_hot | map_range | range_margin_mv | 54.212 mV | at least 0 mV | met |
-| tt_hot | map_no_short_period | short_period | 3 | at most 0 | missed |
-| tt_hot | map_entropy | entropy_bits | 0.5053 | at least 0.5 | met |
-| tt_hot | map_settle | settle_mv | 0.809 mV | at most 5 mV | met |
-| sf | map_slope | slope_steep | 2.9947 | at least 1.5 | met |
-| sf | map_fixed_point | fixed_margin_mv | 50.042 mV | at least 0 mV | met |
-| sf | map_range | range_margin_mv | 59.025 mV | at least 0 mV | met |
-| sf | map_no_short_period | short_period | 3 | at most 0 | missed |
-| sf | map_entropy | entropy_bits | 0.6674 | at least 0.5 | met |
-| sf | map_settle | settle_mv | 0.509 mV | at most 5 mV | met |
-| fs | map_slope | slope_steep | 2.8793 | at least 1.5 | met |
-| fs | map_fixed_point | fixed_margin_mv | 69.522 mV | at least 0 mV | met |
-| fs | map_range | range_margin_mv | 3.485 mV | at least 0 mV | met |
+| ss_hot | map_entropy | entropy_bits | 0.1655 | at least 0.5 | missed |
+| ss_hot | map_settle | settle_mv | 0.188 mV | at most 5 mV | met |
+| ff_cold | map_slope | slope_steep | 1.8687 | at least 1.5 | met |
+| ff_cold | map_fixed_point | fixed_margin_mv | 73.641 mV | at least 0 mV | met |
+| ff_cold | map_range | range_margin_mv | -6.939 mV | at least 0 mV | missed |
+| ff_cold | map_no_short_period | short_period | 0 | at most 0 | met |
+| ff_cold | map_entropy | entropy_bits | 0.1547 | at least 0.5 | missed |
+| ff_cold | map_settle | settle_mv | 3.781 mV | at most 5 mV | met |
+| tt_cold | map_slope | slope_steep | 2.3881 | at least 1.5 | met |
+| tt_cold | map_fixed_point | fixed_margin_mv | 79.905 mV | at least 0 mV | met |
+| tt_cold | map_range | range_margin_mv | 3.537 mV | at least 0 mV | met |
+| tt_cold | map_no_short_period | short_period | 0 | at most 0 | met |
+| tt_cold | map_entropy | entropy_bits | 0.3347 | at least 0.5 | missed |
+| tt_cold | map_settle | settle_mv | 0.315 mV | at most 5 mV | met |
+| tt_hot | map_slope | slope_steep | 2.0876 | at least 1.5 | met |
+| tt_hot | map_fixed_point | fixed_margin_mv | 76.77 mV | at least 0 mV | met |
+| tt_hot | map_range | range_margin_mv | 1.168 mV | at least 0 mV | met |
+| tt_hot | map_no_short_period | short_period | 0 | at most 0 | met |
+| tt_hot | map_entropy | entropy_bits | 0.0661 | at least 0.5 | missed |
+| tt_hot | map_settle | settle_mv |  | at most 5 mV | no value |
+| sf | map_slope | slope_steep | 2.1935 | at least 1.5 | met |
+| sf | map_fixed_point | fixed_margin_mv | 68.938 mV | at least 0 mV | met |
+| sf | map_range | range_margin_mv | 13.599 mV | at least 0 mV | met |
+| sf | map_no_short_period | short_period | 0 | at most 0 | met |
+| sf | map_entropy | entropy_bits | 0.1746 | at least 0.5 | missed |
+| sf | map_settle | settle_mv | 0.171 mV | at most 5 mV | met |
+| fs | map_slope | slope_steep | 2.2793 | at least 1.5 | met |
+| fs | map_fixed_point | fixed_margin_mv | 91.462 mV | at least 0 mV | met |
+| fs | map_range | range_margin_mv | -12.013 mV | at least 0 mV | missed |
 | fs | map_no_short_period | short_period | 0 | at most 0 | met |
-| fs | map_entropy | entropy_bits | 0.6469 | at least 0.5 | met |
-| fs | map_settle | settle_mv | 1.798 mV | at most 5 mV | met |
-| ss_cold_rc_low | map_slope | slope_steep | 0.1052 | at least 1.5 | missed |
-| ss_cold_rc_low | map_fixed_point | fixed_margin_mv | -52.583 mV | at least 0 mV | missed |
-| ss_cold_rc_low | map_range | range_margin_mv | -6.626 mV | at least 0 mV | missed |
-| ss_cold_rc_low | map_no_short_period | short_period | 1 | at most 0 | missed |
-| ss_cold_rc_low | map_entropy | entropy_bits | 0 | at least 0.5 | missed |
-| ss_cold_rc_low | map_settle | settle_mv | 27.165 mV | at most 5 mV | missed |
-| ff_hot_rc_high | map_slope | slope_steep | 3.1094 | at least 1.5 | met |
-| ff_hot_rc_high | map_fixed_point | fixed_margin_mv | 44.539 mV | at least 0 mV | met |
-| ff_hot_rc_high | map_range | range_margin_mv | 89.08 mV | at least 0 mV | met |
-| ff_hot_rc_high | map_no_short_period | short_period | 3 | at most 0 | missed |
-| ff_hot_rc_high | map_entropy | entropy_bits | 0.5054 | at least 0.5 | met |
-| ff_hot_rc_high | map_settle | settle_mv | 0.839 mV | at most 5 mV | met |
+| fs | map_entropy | entropy_bits | 0.3238 | at least 0.5 | missed |
+| fs | map_settle | settle_mv | 0.426 mV | at most 5 mV | met |
+| ss_cold_rc_low | map_slope | slope_steep | 1.433 | at least 1.5 | missed |
+| ss_cold_rc_low | map_fixed_point | fixed_margin_mv | 93.896 mV | at least 0 mV | met |
+| ss_cold_rc_low | map_range | range_margin_mv | -55.343 mV | at least 0 mV | missed |
+| ss_cold_rc_low | map_no_short_period | short_period | 4 | at most 0 | missed |
+| ss_cold_rc_low | map_entropy | entropy_bits | 0.0078 | at least 0.5 | missed |
+| ss_cold_rc_low | map_settle | settle_mv | 15.915 mV | at most 5 mV | missed |
+| ff_hot_rc_high | map_slope | slope_steep | 2.5491 | at least 1.5 | met |
+| ff_hot_rc_high | map_fixed_point | fixed_margin_mv | 55.267 mV | at least 0 mV | met |
+| ff_hot_rc_high | map_range | range_margin_mv | 42.072 mV | at least 0 mV | met |
+| ff_hot_rc_high | map_no_short_period | short_period | 0 | at most 0 | met |
+| ff_hot_rc_high | map_entropy | entropy_bits | 0.225 | at least 0.5 | missed |
+| ff_hot_rc_high | map_settle | settle_mv | 0.861 mV | at most 5 mV | met |
 
 | crossing | netlist | time | command |
 |---|---|---|---|
-| ss_hot | Schematic of vc_ladder, latch, map_cell, th_pair | 59 s | `signoff sim build/crossings/crossings.toml mapdc --corner ss_hot --at temp=70 --at vdd=0.65 --samples 0 -j 1 --out build/crossings/mapdc.ss_hot` |
-| ff_cold | Schematic of vc_ladder, latch, map_cell, th_pair | 55 s | `signoff sim build/crossings/crossings.toml mapdc --corner ff_cold --at temp=0 --at vdd=0.55 --samples 0 -j 1 --out build/crossings/mapdc.ff_cold` |
-| tt_cold | Schematic of vc_ladder, latch, map_cell, th_pair | 58 s | `signoff sim build/crossings/crossings.toml mapdc --corner tt_cold --at temp=0 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.tt_cold` |
-| tt_hot | Schematic of vc_ladder, latch, map_cell, th_pair | 61 s | `signoff sim build/crossings/crossings.toml mapdc --corner tt_hot --at temp=70 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.tt_hot` |
-| sf | Schematic of vc_ladder, latch, map_cell, th_pair | 64 s | `signoff sim build/crossings/crossings.toml mapdc --corner sf --at temp=27 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.sf` |
-| fs | Schematic of vc_ladder, latch, map_cell, th_pair | 58 s | `signoff sim build/crossings/crossings.toml mapdc --corner fs --at temp=27 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.fs` |
-| ss_cold_rc_low | Schematic of vc_ladder, latch, map_cell, th_pair | 53 s | `signoff sim build/crossings/crossings.toml mapdc --corner ss_cold_rc_low --at temp=0 --at vdd=0.55 --samples 0 -j 1 --out build/crossings/mapdc.ss_cold_rc_low` |
-| ff_hot_rc_high | Schematic of vc_ladder, latch, map_cell, th_pair | 58 s | `signoff sim build/crossings/crossings.toml mapdc --corner ff_hot_rc_high --at temp=70 --at vdd=0.65 --samples 0 -j 1 --out build/crossings/mapdc.ff_hot_rc_high` |
+| ss_hot | Schematic of vc_ladder, latch | 66 s | `signoff sim build/crossings/crossings.toml mapdc --corner ss_hot --at temp=70 --at vdd=0.65 --samples 0 -j 1 --out build/crossings/mapdc.ss_hot` |
+| ff_cold | Schematic of vc_ladder, latch | 66 s | `signoff sim build/crossings/crossings.toml mapdc --corner ff_cold --at temp=0 --at vdd=0.55 --samples 0 -j 1 --out build/crossings/mapdc.ff_cold` |
+| tt_cold | Schematic of vc_ladder, latch | 52 s | `signoff sim build/crossings/crossings.toml mapdc --corner tt_cold --at temp=0 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.tt_cold` |
+| tt_hot | Schematic of vc_ladder, latch | 64 s | `signoff sim build/crossings/crossings.toml mapdc --corner tt_hot --at temp=70 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.tt_hot` |
+| sf | Schematic of vc_ladder, latch | 70 s | `signoff sim build/crossings/crossings.toml mapdc --corner sf --at temp=27 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.sf` |
+| fs | Schematic of vc_ladder, latch | 73 s | `signoff sim build/crossings/crossings.toml mapdc --corner fs --at temp=27 --at vdd=0.60 --samples 0 -j 1 --out build/crossings/mapdc.fs` |
+| ss_cold_rc_low | Schematic of vc_ladder, latch | 59 s | `signoff sim build/crossings/crossings.toml mapdc --corner ss_cold_rc_low --at temp=0 --at vdd=0.55 --samples 0 -j 1 --out build/crossings/mapdc.ss_cold_rc_low` |
+| ff_hot_rc_high | Schematic of vc_ladder, latch | 58 s | `signoff sim build/crossings/crossings.toml mapdc --corner ff_hot_rc_high --at temp=70 --at vdd=0.65 --samples 0 -j 1 --out build/crossings/mapdc.ff_hot_rc_high` |
+
+Rows without a value, by run:
+
+- tt_hot: settle_mv is 0.117 against at most 5 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["settle_mv"]
 
 ### offset
 
@@ -123,82 +127,73 @@ each crossing. 28 of the 32 runs finished, in 82 minutes of run time, two at a t
 
 | crossing | netlist | time | command |
 |---|---|---|---|
-| ss_hot | Schematic of latch | 75 s | `signoff sim build/crossings/crossings.toml offset --corner ss_hot --samples 0 -j 1 --out build/crossings/offset.ss_hot` |
-| ff_cold | Schematic of latch | 74 s | `signoff sim build/crossings/crossings.toml offset --corner ff_cold --samples 0 -j 1 --out build/crossings/offset.ff_cold` |
-| tt_cold | Schematic of latch | 72 s | `signoff sim build/crossings/crossings.toml offset --corner tt_cold --samples 0 -j 1 --out build/crossings/offset.tt_cold` |
-| tt_hot | Schematic of latch | 72 s | `signoff sim build/crossings/crossings.toml offset --corner tt_hot --samples 0 -j 1 --out build/crossings/offset.tt_hot` |
-| sf | Schematic of latch | 72 s | `signoff sim build/crossings/crossings.toml offset --corner sf --samples 0 -j 1 --out build/crossings/offset.sf` |
-| fs | Schematic of latch | 68 s | `signoff sim build/crossings/crossings.toml offset --corner fs --samples 0 -j 1 --out build/crossings/offset.fs` |
-| ss_cold_rc_low | Schematic of latch | 75 s | `signoff sim build/crossings/crossings.toml offset --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/offset.ss_cold_rc_low` |
-| ff_hot_rc_high | Schematic of latch | 66 s | `signoff sim build/crossings/crossings.toml offset --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/offset.ff_hot_rc_high` |
+| ss_hot | Schematic of latch | 63 s | `signoff sim build/crossings/crossings.toml offset --corner ss_hot --samples 0 -j 1 --out build/crossings/offset.ss_hot` |
+| ff_cold | Schematic of latch | 60 s | `signoff sim build/crossings/crossings.toml offset --corner ff_cold --samples 0 -j 1 --out build/crossings/offset.ff_cold` |
+| tt_cold | Schematic of latch | 63 s | `signoff sim build/crossings/crossings.toml offset --corner tt_cold --samples 0 -j 1 --out build/crossings/offset.tt_cold` |
+| tt_hot | Schematic of latch | 63 s | `signoff sim build/crossings/crossings.toml offset --corner tt_hot --samples 0 -j 1 --out build/crossings/offset.tt_hot` |
+| sf | Schematic of latch | 63 s | `signoff sim build/crossings/crossings.toml offset --corner sf --samples 0 -j 1 --out build/crossings/offset.sf` |
+| fs | Schematic of latch | 65 s | `signoff sim build/crossings/crossings.toml offset --corner fs --samples 0 -j 1 --out build/crossings/offset.fs` |
+| ss_cold_rc_low | Schematic of latch | 65 s | `signoff sim build/crossings/crossings.toml offset --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/offset.ss_cold_rc_low` |
+| ff_hot_rc_high | Schematic of latch | 65 s | `signoff sim build/crossings/crossings.toml offset --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/offset.ff_hot_rc_high` |
 
 ### sleep
 
 | crossing | row | figure | value | limit | result |
 |---|---|---|---|---|---|
-| ss_hot | sleep_current | i_sleep_na | 3.500439 nA | at most 50 nA | met |
-| ff_cold | sleep_current | i_sleep_na | 0.4801598 nA | at most 50 nA | met |
-| tt_cold | sleep_current | i_sleep_na | 1.484251 nA | at most 50 nA | met |
-| tt_hot | sleep_current | i_sleep_na | 0.9371952 nA | at most 50 nA | met |
-| sf | sleep_current | i_sleep_na |  | at most 50 nA | no value |
-| fs | sleep_current | i_sleep_na |  | at most 50 nA | no value |
-| ss_cold_rc_low | sleep_current | i_sleep_na |  | at most 50 nA | no value |
-| ff_hot_rc_high | sleep_current | i_sleep_na |  | at most 50 nA | no value |
+| ss_hot | sleep_current | i_sleep_na | 10.45655 nA | at most 50 nA | met |
+| ff_cold | sleep_current | i_sleep_na | 1.552062 nA | at most 50 nA | met |
+| tt_cold | sleep_current | i_sleep_na | 4.690423 nA | at most 50 nA | met |
+| tt_hot | sleep_current | i_sleep_na | 4.53589 nA | at most 50 nA | met |
+| sf | sleep_current | i_sleep_na | 5.060196 nA | at most 50 nA | met |
+| fs | sleep_current | i_sleep_na | 3.995853 nA | at most 50 nA | met |
+| ss_cold_rc_low | sleep_current | i_sleep_na | 1.700614 nA | at most 50 nA | met |
+| ff_hot_rc_high | sleep_current | i_sleep_na | 11.05906 nA | at most 50 nA | met |
 
 | crossing | netlist | time | command |
 |---|---|---|---|
-| ss_hot | Schematic of vc_ladder, latch, map_cell, th_pair | 45 s | `signoff sim build/crossings/crossings.toml sleep --corner ss_hot --samples 0 -j 1 --out build/crossings/sleep.ss_hot` |
-| ff_cold | Schematic of vc_ladder, latch, map_cell, th_pair | 44 s | `signoff sim build/crossings/crossings.toml sleep --corner ff_cold --samples 0 -j 1 --out build/crossings/sleep.ff_cold` |
-| tt_cold | Schematic of vc_ladder, latch, map_cell, th_pair | 43 s | `signoff sim build/crossings/crossings.toml sleep --corner tt_cold --samples 0 -j 1 --out build/crossings/sleep.tt_cold` |
-| tt_hot | Schematic of vc_ladder, latch, map_cell, th_pair | 41 s | `signoff sim build/crossings/crossings.toml sleep --corner tt_hot --samples 0 -j 1 --out build/crossings/sleep.tt_hot` |
-| sf |  | not finished | `signoff sim build/crossings/crossings.toml sleep --corner sf --samples 0 -j 1 --out build/crossings/sleep.sf` |
-| fs |  | not finished | `signoff sim build/crossings/crossings.toml sleep --corner fs --samples 0 -j 1 --out build/crossings/sleep.fs` |
-| ss_cold_rc_low |  | not run | `signoff sim build/crossings/crossings.toml sleep --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/sleep.ss_cold_rc_low` |
-| ff_hot_rc_high |  | not run | `signoff sim build/crossings/crossings.toml sleep --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/sleep.ff_hot_rc_high` |
-
-Rows without a value, by run:
-
-- sf: the run did not finish, no record build/crossings/sleep.sf.run
-- sf: signoff did not finish: no output
-- fs: the run did not finish, no record build/crossings/sleep.fs.run
-- fs: signoff did not finish: no output
-- ss_cold_rc_low: not run, no log build/crossings/sleep.ss_cold_rc_low.log
-- ff_hot_rc_high: not run, no log build/crossings/sleep.ff_hot_rc_high.log
+| ss_hot | Schematic of vc_ladder, latch | 54 s | `signoff sim build/crossings/crossings.toml sleep --corner ss_hot --samples 0 -j 1 --out build/crossings/sleep.ss_hot` |
+| ff_cold | Schematic of vc_ladder, latch | 50 s | `signoff sim build/crossings/crossings.toml sleep --corner ff_cold --samples 0 -j 1 --out build/crossings/sleep.ff_cold` |
+| tt_cold | Schematic of vc_ladder, latch | 49 s | `signoff sim build/crossings/crossings.toml sleep --corner tt_cold --samples 0 -j 1 --out build/crossings/sleep.tt_cold` |
+| tt_hot | Schematic of vc_ladder, latch | 47 s | `signoff sim build/crossings/crossings.toml sleep --corner tt_hot --samples 0 -j 1 --out build/crossings/sleep.tt_hot` |
+| sf | Schematic of vc_ladder, latch | 48 s | `signoff sim build/crossings/crossings.toml sleep --corner sf --samples 0 -j 1 --out build/crossings/sleep.sf` |
+| fs | Schematic of vc_ladder, latch | 47 s | `signoff sim build/crossings/crossings.toml sleep --corner fs --samples 0 -j 1 --out build/crossings/sleep.fs` |
+| ss_cold_rc_low | Schematic of vc_ladder, latch | 48 s | `signoff sim build/crossings/crossings.toml sleep --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/sleep.ss_cold_rc_low` |
+| ff_hot_rc_high | Schematic of vc_ladder, latch | 50 s | `signoff sim build/crossings/crossings.toml sleep --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/sleep.ff_hot_rc_high` |
 
 ### whole
 
 | crossing | row | figure | value | limit | result |
 |---|---|---|---|---|---|
-| ss_hot | ready_time | t_ready_us | 35.7509 us (2 values from 35.751 to 35.751) | at most 40 us | met |
+| ss_hot | ready_time | t_ready_us | 35.7509 us | at most 40 us | met |
 | ss_hot | fail_low | fail_seen | 0 | at most 0 | met |
 | ss_hot | no_early_bits | early_bits | 0 | at most 0 | met |
-| ss_hot | ones_fraction | ones_fraction | 0.546875 (2 values from 0.53906 to 0.54688) | 0.35 to 0.65 | met |
+| ss_hot | ones_fraction | ones_fraction | 0.4375 (2 values from 0.4375 to 0.44531) | 0.35 to 0.65 | met |
 | ss_hot | short_cycles | short_cycles | 0 | at most 0 | met |
-| ss_hot | function_tt_ones | ones_fraction | 0.546875 (2 values from 0.53906 to 0.54688) | 0.35 to 0.65 | met |
+| ss_hot | function_tt_ones | ones_fraction | 0.4375 (2 values from 0.4375 to 0.44531) | 0.35 to 0.65 | met |
 | ss_hot | function_tt_cycles | short_cycles | 0 | at most 0 | met |
-| ss_hot | function_mismatch_ones | ones_fraction | 0.53906..0.54688 | 0.35 to 0.65 in each of 8 samples | not judged |
+| ss_hot | function_mismatch_ones | ones_fraction | 0.4375..0.44531 | 0.35 to 0.65 in each of 8 samples | not judged |
 | ss_hot | function_mismatch_cycles | short_cycles | 0 | at most 0 in each of 8 samples | not judged |
-| ss_hot | power | power_uw | 4.264162 uW (2 values from 4.2548 to 4.2642, 2 outside) | at most 4 uW | missed |
-| ff_cold | ready_time | t_ready_us | 35.75089 us | at most 40 us | met |
-| ff_cold | fail_low | fail_seen | 0 | at most 0 | met |
-| ff_cold | no_early_bits | early_bits | 0 | at most 0 | met |
-| ff_cold | ones_fraction | ones_fraction | 0.515625 (2 values from 0.50781 to 0.51562) | 0.35 to 0.65 | met |
-| ff_cold | short_cycles | short_cycles | 0 | at most 0 | met |
-| ff_cold | function_tt_ones | ones_fraction | 0.515625 (2 values from 0.50781 to 0.51562) | 0.35 to 0.65 | met |
-| ff_cold | function_tt_cycles | short_cycles | 0 | at most 0 | met |
-| ff_cold | function_mismatch_ones | ones_fraction | 0.50781..0.51562 | 0.35 to 0.65 in each of 8 samples | not judged |
-| ff_cold | function_mismatch_cycles | short_cycles | 0 | at most 0 in each of 8 samples | not judged |
-| ff_cold | power | power_uw | 1.835869 uW (2 values from 1.8353 to 1.8359) | at most 4 uW | met |
-| tt_cold | ready_time | t_ready_us | 35.75093 us (2 values from 35.751 to 35.751) | at most 40 us | met |
+| ss_hot | power | power_uw | 3.674061 uW (2 values from 3.6574 to 3.6741) | at most 4 uW | met |
+| ff_cold | ready_time | t_ready_us |  | at most 40 us | no value |
+| ff_cold | fail_low | fail_seen |  | at most 0 | no value |
+| ff_cold | no_early_bits | early_bits |  | at most 0 | no value |
+| ff_cold | ones_fraction | ones_fraction |  | 0.35 to 0.65 | no value |
+| ff_cold | short_cycles | short_cycles |  | at most 0 | no value |
+| ff_cold | function_tt_ones | ones_fraction |  | 0.35 to 0.65 | no value |
+| ff_cold | function_tt_cycles | short_cycles |  | at most 0 | no value |
+| ff_cold | function_mismatch_ones | ones_fraction |  | 0.35 to 0.65 in each of 8 samples | not judged |
+| ff_cold | function_mismatch_cycles | short_cycles |  | at most 0 in each of 8 samples | not judged |
+| ff_cold | power | power_uw |  | at most 4 uW | no value |
+| tt_cold | ready_time | t_ready_us | 35.75089 us (2 values from 35.751 to 35.751) | at most 40 us | met |
 | tt_cold | fail_low | fail_seen | 0 | at most 0 | met |
 | tt_cold | no_early_bits | early_bits | 0 | at most 0 | met |
-| tt_cold | ones_fraction | ones_fraction | 0.328125 | 0.35 to 0.65 | missed |
+| tt_cold | ones_fraction | ones_fraction | 0.3828125 (2 values from 0.38281 to 0.39844) | 0.35 to 0.65 | met |
 | tt_cold | short_cycles | short_cycles | 0 | at most 0 | met |
-| tt_cold | function_tt_ones | ones_fraction | 0.328125 | 0.35 to 0.65 | missed |
+| tt_cold | function_tt_ones | ones_fraction | 0.3828125 (2 values from 0.38281 to 0.39844) | 0.35 to 0.65 | met |
 | tt_cold | function_tt_cycles | short_cycles | 0 | at most 0 | met |
-| tt_cold | function_mismatch_ones | ones_fraction | 0.32812 | 0.35 to 0.65 in each of 8 samples | not judged |
+| tt_cold | function_mismatch_ones | ones_fraction | 0.38281..0.39844 | 0.35 to 0.65 in each of 8 samples | not judged |
 | tt_cold | function_mismatch_cycles | short_cycles | 0 | at most 0 in each of 8 samples | not judged |
-| tt_cold | power | power_uw | 1.665471 uW (2 values from 1.6239 to 1.6655) | at most 4 uW | met |
+| tt_cold | power | power_uw | 2.383933 uW (2 values from 2.3639 to 2.3839) | at most 4 uW | met |
 | tt_hot | ready_time | t_ready_us |  | at most 40 us | no value |
 | tt_hot | fail_low | fail_seen |  | at most 0 | no value |
 | tt_hot | no_early_bits | early_bits |  | at most 0 | no value |
@@ -209,26 +204,26 @@ Rows without a value, by run:
 | tt_hot | function_mismatch_ones | ones_fraction |  | 0.35 to 0.65 in each of 8 samples | not judged |
 | tt_hot | function_mismatch_cycles | short_cycles |  | at most 0 in each of 8 samples | not judged |
 | tt_hot | power | power_uw |  | at most 4 uW | no value |
-| sf | ready_time | t_ready_us | 35.75085 us (2 values from 35.751 to 35.751) | at most 40 us | met |
-| sf | fail_low | fail_seen | 0 | at most 0 | met |
-| sf | no_early_bits | early_bits | 0 | at most 0 | met |
-| sf | ones_fraction | ones_fraction | 0.3046875 (2 values from 0.30469 to 0.3125, 2 outside) | 0.35 to 0.65 | missed |
-| sf | short_cycles | short_cycles | 0 | at most 0 | met |
-| sf | function_tt_ones | ones_fraction | 0.3046875 (2 values from 0.30469 to 0.3125, 2 outside) | 0.35 to 0.65 | missed |
-| sf | function_tt_cycles | short_cycles | 0 | at most 0 | met |
-| sf | function_mismatch_ones | ones_fraction | 0.30469..0.3125 | 0.35 to 0.65 in each of 8 samples | not judged |
-| sf | function_mismatch_cycles | short_cycles | 0 | at most 0 in each of 8 samples | not judged |
-| sf | power | power_uw | 2.582295 uW (2 values from 2.5119 to 2.5823) | at most 4 uW | met |
-| fs | ready_time | t_ready_us | 35.75097 us (2 values from 35.751 to 35.751) | at most 40 us | met |
-| fs | fail_low | fail_seen | 0 | at most 0 | met |
-| fs | no_early_bits | early_bits | 0 | at most 0 | met |
-| fs | ones_fraction | ones_fraction | 0.453125 (2 values from 0.45312 to 0.48438) | 0.35 to 0.65 | met |
-| fs | short_cycles | short_cycles | 0 | at most 0 | met |
-| fs | function_tt_ones | ones_fraction | 0.453125 (2 values from 0.45312 to 0.48438) | 0.35 to 0.65 | met |
-| fs | function_tt_cycles | short_cycles | 0 | at most 0 | met |
-| fs | function_mismatch_ones | ones_fraction | 0.45312..0.48438 | 0.35 to 0.65 in each of 8 samples | not judged |
-| fs | function_mismatch_cycles | short_cycles | 0 | at most 0 in each of 8 samples | not judged |
-| fs | power | power_uw | 1.959615 uW (2 values from 1.9594 to 1.9596) | at most 4 uW | met |
+| sf | ready_time | t_ready_us |  | at most 40 us | no value |
+| sf | fail_low | fail_seen |  | at most 0 | no value |
+| sf | no_early_bits | early_bits |  | at most 0 | no value |
+| sf | ones_fraction | ones_fraction |  | 0.35 to 0.65 | no value |
+| sf | short_cycles | short_cycles |  | at most 0 | no value |
+| sf | function_tt_ones | ones_fraction |  | 0.35 to 0.65 | no value |
+| sf | function_tt_cycles | short_cycles |  | at most 0 | no value |
+| sf | function_mismatch_ones | ones_fraction |  | 0.35 to 0.65 in each of 8 samples | not judged |
+| sf | function_mismatch_cycles | short_cycles |  | at most 0 in each of 8 samples | not judged |
+| sf | power | power_uw |  | at most 4 uW | no value |
+| fs | ready_time | t_ready_us |  | at most 40 us | no value |
+| fs | fail_low | fail_seen |  | at most 0 | no value |
+| fs | no_early_bits | early_bits |  | at most 0 | no value |
+| fs | ones_fraction | ones_fraction |  | 0.35 to 0.65 | no value |
+| fs | short_cycles | short_cycles |  | at most 0 | no value |
+| fs | function_tt_ones | ones_fraction |  | 0.35 to 0.65 | no value |
+| fs | function_tt_cycles | short_cycles |  | at most 0 | no value |
+| fs | function_mismatch_ones | ones_fraction |  | 0.35 to 0.65 in each of 8 samples | not judged |
+| fs | function_mismatch_cycles | short_cycles |  | at most 0 in each of 8 samples | not judged |
+| fs | power | power_uw |  | at most 4 uW | no value |
 | ss_cold_rc_low | ready_time | t_ready_us |  | at most 40 us | no value |
 | ss_cold_rc_low | fail_low | fail_seen |  | at most 0 | no value |
 | ss_cold_rc_low | no_early_bits | early_bits |  | at most 0 | no value |
@@ -239,30 +234,32 @@ Rows without a value, by run:
 | ss_cold_rc_low | function_mismatch_ones | ones_fraction |  | 0.35 to 0.65 in each of 8 samples | not judged |
 | ss_cold_rc_low | function_mismatch_cycles | short_cycles |  | at most 0 in each of 8 samples | not judged |
 | ss_cold_rc_low | power | power_uw |  | at most 4 uW | no value |
-| ff_hot_rc_high | ready_time | t_ready_us |  | at most 40 us | no value |
-| ff_hot_rc_high | fail_low | fail_seen |  | at most 0 | no value |
-| ff_hot_rc_high | no_early_bits | early_bits |  | at most 0 | no value |
-| ff_hot_rc_high | ones_fraction | ones_fraction |  | 0.35 to 0.65 | no value |
-| ff_hot_rc_high | short_cycles | short_cycles |  | at most 0 | no value |
-| ff_hot_rc_high | function_tt_ones | ones_fraction |  | 0.35 to 0.65 | no value |
-| ff_hot_rc_high | function_tt_cycles | short_cycles |  | at most 0 | no value |
-| ff_hot_rc_high | function_mismatch_ones | ones_fraction |  | 0.35 to 0.65 in each of 8 samples | not judged |
-| ff_hot_rc_high | function_mismatch_cycles | short_cycles |  | at most 0 in each of 8 samples | not judged |
-| ff_hot_rc_high | power | power_uw |  | at most 4 uW | no value |
+| ff_hot_rc_high | ready_time | t_ready_us | 35.75085 us (2 values from 35.751 to 35.751) | at most 40 us | met |
+| ff_hot_rc_high | fail_low | fail_seen | 0 | at most 0 | met |
+| ff_hot_rc_high | no_early_bits | early_bits | 0 | at most 0 | met |
+| ff_hot_rc_high | ones_fraction | ones_fraction | 0.4375 (2 values from 0.4375 to 0.44531) | 0.35 to 0.65 | met |
+| ff_hot_rc_high | short_cycles | short_cycles | 0 | at most 0 | met |
+| ff_hot_rc_high | function_tt_ones | ones_fraction | 0.4375 (2 values from 0.4375 to 0.44531) | 0.35 to 0.65 | met |
+| ff_hot_rc_high | function_tt_cycles | short_cycles | 0 | at most 0 | met |
+| ff_hot_rc_high | function_mismatch_ones | ones_fraction | 0.4375..0.44531 | 0.35 to 0.65 in each of 8 samples | not judged |
+| ff_hot_rc_high | function_mismatch_cycles | short_cycles | 0 | at most 0 in each of 8 samples | not judged |
+| ff_hot_rc_high | power | power_uw | 3.157462 uW (2 values from 3.1258 to 3.1575) | at most 4 uW | met |
 
 | crossing | netlist | time | command |
 |---|---|---|---|
-| ss_hot | Schematic of map_cell, th_pair, latch, vc_ladder | 516 s | `signoff sim build/crossings/crossings.toml whole --corner ss_hot --samples 0 -j 1 --out build/crossings/whole.ss_hot` |
-| ff_cold | Schematic of map_cell, th_pair, latch, vc_ladder | 519 s | `signoff sim build/crossings/crossings.toml whole --corner ff_cold --samples 0 -j 1 --out build/crossings/whole.ff_cold` |
-| tt_cold | Schematic of map_cell, th_pair, latch, vc_ladder | 506 s | `signoff sim build/crossings/crossings.toml whole --corner tt_cold --samples 0 -j 1 --out build/crossings/whole.tt_cold` |
-| tt_hot | Schematic of map_cell, th_pair, latch, vc_ladder | 495 s | `signoff sim build/crossings/crossings.toml whole --corner tt_hot --samples 0 -j 1 --out build/crossings/whole.tt_hot` |
-| sf | Schematic of map_cell, th_pair, latch, vc_ladder | 500 s | `signoff sim build/crossings/crossings.toml whole --corner sf --samples 0 -j 1 --out build/crossings/whole.sf` |
-| fs | Schematic of map_cell, th_pair, latch, vc_ladder | 501 s | `signoff sim build/crossings/crossings.toml whole --corner fs --samples 0 -j 1 --out build/crossings/whole.fs` |
-| ss_cold_rc_low | Schematic of map_cell, th_pair, latch, vc_ladder | 227 s | `signoff sim build/crossings/crossings.toml whole --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/whole.ss_cold_rc_low` |
-| ff_hot_rc_high | Schematic of map_cell, th_pair, latch, vc_ladder | 434 s | `signoff sim build/crossings/crossings.toml whole --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/whole.ff_hot_rc_high` |
+| ss_hot | Schematic of latch, vc_ladder | 245 s | `signoff sim build/crossings/crossings.toml whole --corner ss_hot --samples 0 -j 1 --out build/crossings/whole.ss_hot` |
+| ff_cold | Schematic of latch, vc_ladder | 243 s | `signoff sim build/crossings/crossings.toml whole --corner ff_cold --samples 0 -j 1 --out build/crossings/whole.ff_cold` |
+| tt_cold | Schematic of latch, vc_ladder | 259 s | `signoff sim build/crossings/crossings.toml whole --corner tt_cold --samples 0 -j 1 --out build/crossings/whole.tt_cold` |
+| tt_hot | Schematic of latch, vc_ladder | 260 s | `signoff sim build/crossings/crossings.toml whole --corner tt_hot --samples 0 -j 1 --out build/crossings/whole.tt_hot` |
+| sf | Schematic of latch, vc_ladder | 240 s | `signoff sim build/crossings/crossings.toml whole --corner sf --samples 0 -j 1 --out build/crossings/whole.sf` |
+| fs | Schematic of latch, vc_ladder | 235 s | `signoff sim build/crossings/crossings.toml whole --corner fs --samples 0 -j 1 --out build/crossings/whole.fs` |
+| ss_cold_rc_low | Schematic of latch, vc_ladder | 252 s | `signoff sim build/crossings/crossings.toml whole --corner ss_cold_rc_low --samples 0 -j 1 --out build/crossings/whole.ss_cold_rc_low` |
+| ff_hot_rc_high | Schematic of latch, vc_ladder | 238 s | `signoff sim build/crossings/crossings.toml whole --corner ff_hot_rc_high --samples 0 -j 1 --out build/crossings/whole.ff_hot_rc_high` |
 
 Rows without a value, by run:
 
-- tt_hot: 1 of 1 runs gave no value: at tt_hot, the command of bench whole exited with 1: whole: bitstats: bitstats: /work/main/build/crossings/whole.tt_hot/spec/whole/tt_hot/whole_0.dat: 64 rising edges of clk with ready high, 128 needed; see build/crossings/whole.tt_hot/spec/whole/tt_hot/command.log
-- ss_cold_rc_low: 1 of 1 runs gave no value: at ss_cold_rc_low, the command of bench whole exited with 1: whole: seed 0: ngspice failed, see /work/main/build/crossings/whole.ss_cold_rc_low/spec/whole/ss_cold_rc_low/whole_0.log; see build/crossings/whole.ss_cold_rc_low/spec/whole/ss_cold_rc_low/command.log
-- ff_hot_rc_high: 1 of 1 runs gave no value: at ff_hot_rc_high, the command of bench whole exited with 1: whole: bitstats: bitstats: /work/main/build/crossings/whole.ff_hot_rc_high/spec/whole/ff_hot_rc_high/whole_0.dat: 64 rising edges of clk with ready high, 128 needed; see build/crossings/whole.ff_hot_rc_high/spec/whole/ff_hot_rc_high/command.log
+- ff_cold: 1 of 1 runs gave no value: at ff_cold, the command of bench whole exited with 1: whole: bitstats: bitstats: /work/main/build/crossings/whole.ff_cold/spec/whole/ff_cold/whole_1.dat: 64 rising edges of clk with ready high, 128 needed; see build/crossings/whole.ff_cold/spec/whole/ff_cold/command.log
+- tt_hot: 1 of 1 runs gave no value: at tt_hot, the command of bench whole exited with 1: whole: seed 0 and 1: ngspice failed, see /work/main/build/crossings/whole.tt_hot/spec/whole/tt_hot/whole_0.log; see build/crossings/whole.tt_hot/spec/whole/tt_hot/command.log
+- sf: 1 of 1 runs gave no value: at sf, the command of bench whole exited with 1: whole: bitstats: bitstats: /work/main/build/crossings/whole.sf/spec/whole/sf/whole_1.dat: 64 rising edges of clk with ready high, 128 needed; see build/crossings/whole.sf/spec/whole/sf/command.log
+- fs: 1 of 1 runs gave no value: at fs, the command of bench whole exited with 1: whole: seed 0 and 1: ngspice failed, see /work/main/build/crossings/whole.fs/spec/whole/fs/whole_0.log; see build/crossings/whole.fs/spec/whole/fs/command.log
+- ss_cold_rc_low: 1 of 1 runs gave no value: at ss_cold_rc_low, the command of bench whole exited with 1: whole: bitstats: bitstats: /work/main/build/crossings/whole.ss_cold_rc_low/spec/whole/ss_cold_rc_low/whole_0.dat: 64 rising edges of clk with ready high, 128 needed; see build/crossings/whole.ss_cold_rc_low/spec/whole/ss_cold_rc_low/command.log

@@ -67,6 +67,39 @@ with it. The layout's next revision must move both select gates under the array'
 shorten the straps of the middle node; the extracted loads are in the layout's extraction under
 `build/`.
 
+### Where the loop gain goes
+
+A hand run of the one-step transient on the extracted core at tt, 0 C, 0.55 V (the netlist of
+the last `.ci/run`, a scratch deck that prints the hold's nodes) shows the loss directly: hold B
+stacks y = 0.549 V onto the x of 0.091 V that hold A left, the ideal 2y + vshift is 1.217 V,
+and x settles at 0.843 V. The x node keeps a third of its old value (a = 0.33 at the top of the
+range), so x carries about 25 fF against the stack's 51 fF: 12.6 fF of extracted wiring, the
+select gates' junctions, and the gates of M1 and M2, about 6 fF each once x inverts them. The
+fit over all 17 points, 1.25 y + 0.16 x, blurs this because the gate load rises with x. The
+charge that x takes passes through both units in series, and each gave up 0.18 to 0.20 V to it.
+
+A scratch evaluation then asked what loop gain the present cell needs. On the 12 extracted DC
+curves y(x) of the last `.ci/run`, the loop map x' = G y(x) + a x + c was iterated with each
+point's hold noise, its offset c scanned in 10 mV steps over +-0.2 V and vref placed where the
+entropy figure peaks within the ones-fraction limits, counting only orbits with a Lyapunov
+exponent of at least 0.4 bit (a stable cycle dithered by the noise otherwise reads as entropy):
+
+| G | points with an offset giving at least 0.5 bit | best entropy (bit) | width of that band |
+|---|---|---|---|
+| fitted, 1.17 to 1.33 | 0 of 12 | 0.45 | none |
+| 1.5 | 5 of 12 | 0.55 to 0.83 | 20 to 140 mV |
+| 1.75 | 12 of 12 | 0.75 to 0.96 | 100 to 200 mV |
+| 2.0 | 12 of 12 | 0.91 to 0.96 | 30 to 180 mV |
+
+A second pass with a at 0.08, as a lighter x would give, and the offset in 20 mV steps from
+-0.3 to 0.2 V: at G = 1.75 the offsets that give 0.5 bit with an exponent of at least 0.4 bit lie
+within 0.0 to 0.2 V at every point, and all 12 points share those at 0.06 to 0.12 V, near the
+plan's vshift; at G = 2.2 and 2.5 they thin out to 1 to 11 offsets a point and move below zero,
+as the orbit reaches the trap at the top. So the cell's curve is good enough once the loop gain
+reaches about 1.75, and more is not better: the vertex, rounded
+over a fixed 75 mV or so of x, takes a smaller share of a wider orbit, and the follower's 0.65
+to 0.78 becomes a rising branch of 1.2 to 1.5.
+
 ### Settling at ss_cold
 
 At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 15 to
@@ -77,7 +110,7 @@ y's 26 fF of extracted wiring. At tt and ff_hot the codes chosen settle within 3
 
 ## Missed limits and rows
 
-On the extracted core the map gives at most 0.34 bit at the corners' own points and at most 0.50
+On the extracted core the map gives at most 0.35 bit at the corners' own points and at most 0.50
 bit anywhere, where the 0.50 comes from a cycle of period 3 that the noise dithers (table below).
 Two causes add. First the vertex: past it M1 carries (y - y_floor) / RL, so its gate-source drop
 grows by nUt for each nUt of y, and the follower only reaches 0.75 about 100 mV above the floor.
@@ -105,11 +138,34 @@ cycle search finds it, so `map_no_short_period` rejects it. The attempts:
 6. The trim sweep on the schematic and then on the extracted core, with vref moved to follow the
    orbit: on the schematic every code left at least one point with a short cycle at every corner,
    and on the extracted core no code meets every map row at any point (`doc/trim-sweep.md`).
+7. The x node lightened on the extracted netlist, by hand (scratch edits of the last `.ci/run`'s
+   netlist, mapdc deck at tt, 0 C and 70 C, 0.55 V): M2 at 0.5/0.35, the wiring on x cut from 12.6
+   to about 6 fF and the units at 8.5 um (about 150 fF) raised the loop gain from 1.25 to 1.57 with
+   a = 0.06. Over codes 9 to 13 the entropy was 0.42 to 0.54 bit with Lyapunov exponents of -0.89 to
+   0.49 bit, a period-3 cycle at 0 C at codes 10, 12 and 13, and ones fractions of 0.56 to 0.69.
+   M1 at 0.5/0.35 as well moved it into moderate inversion and took the rising branch to 0.7 at
+   70 C; a 150 kohm pull-up gained nothing. Not adopted: the gain stays short of the 1.75 that the
+   evaluation above asks for, and the core would be drawn again for a figure that still misses.
+8. Units of 10 um (about 200 fF) on the same lighter x, with a 130 kohm pull-up to settle the
+   larger tracking hold (the same scratch edits, tt 0 C and 70 C 0.55 V at code 11, ss_cold 0 C
+   0.55 V at code 14): the loop gain reached 1.67 to 1.72, but the lower pull-up cut the cliff of
+   the loop map to -1.8 to -2.0, the rising branch stayed at 1.1 to 1.3, the entropy was 0.01 to
+   0.41 bit with cycles of period 2 to 6, and y still missed its DC value by 11.1 mV at ss_cold.
+   The stack's gain, the cliff (M2's transconductance times the load's resistance) and the
+   settling (the load's conductance against twice the unit) pull against each other at this
+   current. With the 200 kohm pull-up kept, the cliff came back to -2.2 to -2.7 and the rising
+   branch to 1.2 to 1.4 at a loop gain of 1.67 to 1.71, but the entropy was 0.38 to 0.54 bit with
+   cycles of period 3 and 5 at tt, and y missed its DC value by 6.5 mV at tt 0 C and 17.0 mV at
+   ss_cold. Not adopted.
 
-A loop gain of one, the plan's fallback, would take the rising branch below one and is worse. The
-next steps are a layout that keeps x and the stack's middle nodes near their schematic loads, and
-a sharper vertex: a follower whose current does not start from zero at the vertex, or a rising
-branch made by a gain stage rather than a follower.
+A loop gain of one, the plan's fallback, would take the rising branch below one and is worse. Two
+stacked units whose top meets M1's and M2's gates reach about 1.6 at the present unit size
+(attempt 7), and larger units give the gain back in the cliff and the settling (attempt 8). The next
+step must take the settling off the load that sets the cliff, so that a load of 200 kohm or more
+keeps the cliff while units near 200 fF and a lighter x give a loop gain of about 1.75: for
+instance a tracking hold that is first reset near the expected y through a low-impedance switch,
+or a rising branch made by a gain stage rather than a follower, whose vertex would also be sharper
+than a follower whose current starts from zero there. Three stacked units would overshoot (above).
 
 The rows missed, with their best figures at the chosen codes, are in `signoff/pending`:
 `map_range` (-24.5 mV at ff_hot 70 C 0.55 V; missed at 5 of the 12 points), `map_no_short_period`
@@ -122,6 +178,18 @@ fractions of 0.375 and 0.398, but its bits mostly alternate (first bits from 0 V
 raises fail after ready, at ff_hot the seed from hold A at 0.45 V never reaches ready, and over
 mismatch samples 3 and 5 do the same, so the rows of all three corners and of mismatch are
 pending. These follow from the map.
+
+### Crossings
+
+`make crossings` ran all 32 runs on the drawn core and the present ladder (`doc/crossings.md`).
+The latch's offset and the sleep current hold at every crossing (at most 2.4 mV and 11.1 nA).
+The map's entropy is missed at all eight (0.01 to 0.33 bit), as at the corners. The worst
+crossing is the slow process with low res and cap at 0 C and 0.55 V: the 20 kohm degeneration
+and the 200 kohm pull-up are both low there, so the cliff falls to 1.43 (map_slope), the range
+margin to -55 mV, a cycle of period 4 appears, and y misses its DC value by 15.9 mV. The whole
+circuit takes its 128 bits at three crossings; at tt 70 C 0.60 V and at fs ready never rises,
+the start-up test failing on bits that alternate. No block was mended for them: each follows
+from the map, whose next step is above.
 
 ## Recorded figures
 
@@ -139,15 +207,15 @@ searched without noise.
 | tt | 0 C | 0.55 V | 11 | 2.07 | 79.9 | 13.5 | none | 0.33 | 0.49 | -43 | 0.39 | -0.64 | 2.4 | 1.97 |
 | tt | 0 C | 0.65 V | 11 | 2.53 | 74.7 | 17.3 | 3 | 0.50 | -1.19 | 4 | 0.33 | -0.50 | 0.1 | 5.55 |
 | tt | 70 C | 0.55 V | 11 | 1.91 | 87.6 | -15.2 | none | 0.01 | 0.08 | -85 | 0.50 | -1.00 | 0.2 | 3.12 |
-| tt | 70 C | 0.65 V | 11 | 2.17 | 67.6 | 3.4 | none | 0.20 | 0.50 | -30 | 0.57 | -0.77 | 0.2 | 5.08 |
-| ss_cold | 0 C | 0.55 V | 14 | 1.96 | 81.2 | 13.3 | none | 0.34 | 0.50 | -21 | 0.38 | -0.62 | 18.4 | 1.44 |
+| tt | 70 C | 0.65 V | 11 | 2.17 | 67.6 | 3.4 | none | 0.20 | 0.50 | -30 | 0.56 | -0.77 | 0.2 | 5.08 |
+| ss_cold | 0 C | 0.55 V | 14 | 1.96 | 81.2 | 13.3 | none | 0.35 | 0.49 | -21 | 0.38 | -0.62 | 18.4 | 1.44 |
 | ss_cold | 0 C | 0.65 V | 14 | 2.70 | 77.0 | -4.7 | 3 | 0.50 | -0.41 | 27 | 0.33 | -0.50 | 0.4 | 5.17 |
-| ss_cold | 70 C | 0.55 V | 14 | 2.04 | 90.2 | -3.6 | none | 0.03 | 0.35 | -56 | 0.49 | -0.97 | 1.1 | 2.57 |
-| ss_cold | 70 C | 0.65 V | 14 | 2.29 | 72.2 | 26.7 | none | 0.16 | 0.48 | -37 | 0.47 | -0.80 | 0.2 | 4.81 |
+| ss_cold | 70 C | 0.55 V | 14 | 2.04 | 90.2 | -3.6 | none | 0.03 | 0.35 | -57 | 0.49 | -0.97 | 1.1 | 2.58 |
+| ss_cold | 70 C | 0.65 V | 14 | 2.29 | 72.2 | 26.7 | none | 0.16 | 0.48 | -37 | 0.47 | -0.80 | 0.2 | 4.80 |
 | ff_hot | 0 C | 0.55 V | 4 | 1.86 | 73.4 | -11.1 | none | 0.05 | 0.31 | -200 | 0.48 | -0.94 | 3.5 | 2.04 |
-| ff_hot | 0 C | 0.65 V | 4 | 2.50 | 69.1 | 34.9 | 3 | 0.49 | -0.39 | -5 | 0.34 | -0.51 | 0.2 | 5.03 |
+| ff_hot | 0 C | 0.65 V | 4 | 2.50 | 69.1 | 34.9 | 3 | 0.49 | -0.39 | -3 | 0.34 | -0.51 | 0.2 | 5.03 |
 | ff_hot | 70 C | 0.55 V | 4 | 1.82 | 83.2 | -24.5 | 8 | 0.01 | -0.09 | -200 | 0.50 | -1.00 | 0.2 | 3.24 |
-| ff_hot | 70 C | 0.65 V | 4 | 2.19 | 67.8 | 3.0 | none | 0.10 | 0.45 | -81 | 0.53 | -0.88 | 0.2 | 4.82 |
+| ff_hot | 70 C | 0.65 V | 4 | 2.19 | 67.8 | 3.1 | none | 0.10 | 0.44 | -81 | 0.53 | -0.88 | 0.2 | 4.81 |
 
 
 ### Orbit power at tt
@@ -170,9 +238,9 @@ idle cores. A coarser step was tried and rejected: a 5 ns limit ran 2.3 times fa
 the first held value by 1.1 mV, and the chaotic orbit apart within ten clocks. The mapdc bench
 takes about a minute a point after its DC sweep stopped needing gmin stepping (above), and the
 circuit fault now aims at the sleep bench, one run at ff_hot, instead of the map rows' 12 points
-on three corners. `.ci/run` on a clean clone with an empty HOME took 24 minutes 7 s on 8 cores (make test 1448 s;
-alfin_chaos 1372 s of benches and 53 s of faults, chaos_core 427 s and 463 s side by side),
-against the aim of 30 minutes, and ended SIGNOFF OPEN for alfin_chaos and SIGNOFF PASS for
+on three corners. At the revision that first drew the core, `.ci/run` on a clean clone with an
+empty HOME took 24 minutes 7 s on 8 cores (make test 1448 s; alfin_chaos 1372 s of benches
+and 53 s of faults, chaos_core 427 s and 463 s side by side), against the aim of 30 minutes, and ended SIGNOFF OPEN for alfin_chaos and SIGNOFF PASS for
 chaos_core.
 
 ## Earlier failures of the first cut
