@@ -165,10 +165,12 @@ while k < period_count
   let y_held[k] = {$step}.yh_at
   let x_next[k] = {$step}.xn_at
   let y_end[k] = {$step}.ye_at
-  let x_at = {$step}.xs_at
-  unlet yd_at
-  meas dc yd_at find y_dc at=$&x_at
-  let y_held_dc[k] = yd_at
+  if k >= step_count
+    let x_at = {$step}.xs_at
+    unlet yd_at
+    meas dc yd_at find y_dc at=$&x_at
+    let y_held_dc[k] = yd_at
+  end
   let x_at = {$step}.xn_at
   unlet yd_at
   meas dc yd_at find y_dc at=$&x_at
