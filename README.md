@@ -44,9 +44,9 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 
 ## Results
 
-Every figure below comes from `make signoff` run by hand on 2026-12-25, and `.ci/run` on a clean
-clone of the same design gave the same rows (SIGNOFF OPEN for alfin_chaos, SIGNOFF PASS for
-chaos_core, 24 minutes on 8 cores). The map and
+Every figure below comes from `.ci/run` on a clean clone on 2026-12-25 (SIGNOFF OPEN for
+alfin_chaos, SIGNOFF PASS for chaos_core, about 23 minutes on 8 cores), except the crossings row,
+which names its own run. The map and
 whole-circuit rows run on the core extracted from its layout, with the ladder and the latch as
 schematics; the offset and sleep rows run on schematics. Rows that are not met are listed with
 their reasons in `signoff/pending`, and the design notes give each attempt.

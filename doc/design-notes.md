@@ -240,8 +240,10 @@ takes about a minute a point after its DC sweep stopped needing gmin stepping (a
 circuit fault now aims at the sleep bench, one run at ff_hot, instead of the map rows' 12 points
 on three corners. At the revision that first drew the core, `.ci/run` on a clean clone with an
 empty HOME took 24 minutes 7 s on 8 cores (make test 1448 s; alfin_chaos 1372 s of benches
-and 53 s of faults, chaos_core 427 s and 463 s side by side), against the aim of 30 minutes, and ended SIGNOFF OPEN for alfin_chaos and SIGNOFF PASS for
-chaos_core.
+and 53 s of faults, chaos_core 427 s and 463 s side by side), against the aim of 30 minutes,
+and ended SIGNOFF OPEN for alfin_chaos and SIGNOFF PASS for chaos_core. With the mapdc deck's
+two periods for the largest steps added, `.ci/run` on a clean clone with an empty HOME took 22
+minutes 38 s (make test 1358 s), with the same verdicts.
 
 ## Earlier failures of the first cut
 
