@@ -107,6 +107,7 @@ meas dc y_floor min y_dc
 let level_v = (x_vertex - vshift_v) / 2
 let level_m = y_floor
 let period_count = step_count + 2
+let level_of = vector(period_count) * 0
 let k = 0
 set preset_pwl = ""
 while k < period_count
@@ -117,6 +118,7 @@ while k < period_count
   if k = step_count + 1
     let level = level_m
   end
+  let level_of[k] = level
   let t_change = k * step_period
   let t_level = k * step_period + 20n
   if k = 0
@@ -205,5 +207,22 @@ let vref = {$curve}.vref_v
 let noise_v = {$curve}.noise_v
 setscale vshift
 wrdata bias.dat vref noise_v
+
+* every period for the model's fit: the preset level that the tracking hold starts from, x,
+* both held values and y at the end of the second window
+setplot new
+let level = {$curve}.level_of
+let x_start = {$curve}.x_start
+let y_held = {$curve}.y_held
+let x_next = {$curve}.x_next
+let y_end = {$curve}.y_end
+setscale level
+wrdata steps.dat x_start y_held x_next y_end
+setplot new
+let vshift = {$taps}.vshift_v
+let vstart = {$taps}.vstart_v
+let vref = {$taps}.vref_v
+setscale vshift
+wrdata taps.dat vstart vref
 .endc
 .end

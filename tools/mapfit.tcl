@@ -604,6 +604,18 @@ for {set k 0} {$k <= 32} {incr k} {
 }
 set fitRms [expr {1000.0 * sqrt($squares / 33.0)}]
 
+# the loop map and held y at the same points, beside the sweep, for the model's comparison
+set loopmapPath [file join [file dirname $mapdcPath] loopmap.dat]
+if {[catch {open $loopmapPath w} channel]} {
+    fail "$loopmapPath: $channel"
+}
+puts $channel "x e y_held"
+for {set k 0} {$k <= 32} {incr k} {
+    set x [expr {$xFirst + $span * $k / 32.0}]
+    puts $channel [format "%.9g %.9g %.9g" $x [interpolate $es $x] [interpolate $heldYs $x]]
+}
+close $channel
+
 # current along one orbit
 set orbitCurrent [orbit_current]
 
