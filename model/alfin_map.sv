@@ -87,7 +87,7 @@ module alfin_map (
 
     // coefficients
     initial begin : read_params
-        string path;
+        string path, text;
         logic [8*16-1:0] name;
         integer file, status;
         real value;
@@ -103,13 +103,13 @@ module alfin_map (
             $display("alfin_map: error: %s: cannot open", path);
             $finish(1);
         end
-        while (!$feof(file)) begin
-            status = $fscanf(file, "%s %f\n", name, value);
-            if (status != 2) begin
-                if (!$feof(file)) begin
-                    $display("alfin_map: error: %s: unreadable line", path);
-                    $finish(1);
-                end
+        while ($fgets(text, file)) begin
+            status = $sscanf(text, "%s %f", name, value);
+            if (text[0] == "#" || text == "\n") begin
+                // comment or blank line
+            end else if (status != 2) begin
+                $display("alfin_map: error: %s: unreadable line %0s", path, text);
+                $finish(1);
             end else begin
                 case (name)
                     "gain": gain = value;
