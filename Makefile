@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 # parallel simulations for the long sweeps; empty leaves signoff's own default
 JOBS ?=
 
-.PHONY: all build layout test tools-test logic-test signoff demo sweep-trim crossings tools clean
+.PHONY: all build layout test tools-test logic-test flow signoff demo sweep-trim crossings tools clean
 
 all: build
 
@@ -49,6 +49,11 @@ logic-test: tools
 	@bash tests/logic/run.sh > build/logic-test.log; status=$$?; cat build/logic-test.log; \
 	    [ $$status -eq 0 ] && grep -qx 'failures = 0' build/logic-test.log \
 	        && grep -qx 'unknown_outputs = 0' build/logic-test.log
+
+# the logic through the stock OpenROAD flow in build/flow, as the flow bench of signoff runs it;
+# about 80 s, so not part of build
+flow:
+	$(TCLSH) flow/flow.tcl
 
 # every configuration is run whole, side by side so that one's long benches fill the other's
 # idle cores; the logs are printed in turn and the pending list last
