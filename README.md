@@ -95,11 +95,14 @@ then the pending list):
 `make sweep-trim` runs the map bench at the 16 trim codes on every corner and writes
 `doc/trim-sweep.md`; `make crossings` runs each block's shortest bench and the whole circuit at
 the process, supply and temperature crossings and writes `doc/crossings.md`; `make layout`
-draws the core into `build/layout/chaos_core.gds`. The long sweeps take `JOBS=N` for the
+draws the core into `build/layout/chaos_core.gds`; `make flow` takes the logic through the stock
+OpenROAD flow on sky130hd into `build/flow` in about 80 s (`flow/`, the `flow` bench of
+`signoff/alfin_chaos.toml`) and prints the router's violations and each corner's slack. The long sweeps take `JOBS=N` for the
 number of simulations run side by side.
 
 ## Tools
 
 The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make,
-Magic with the SKY130 technology files and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads
+Magic with the SKY130 technology files, OpenROAD-flow-scripts under `$FLOW_HOME` (with its
+Yosys, OpenROAD and KLayout) and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads
 SIGNOFF PASS is signed off. The process kit is SKY130 under `$PDK_ROOT`.
