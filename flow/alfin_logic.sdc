@@ -1,4 +1,3 @@
-# alfin_logic: the logic of the chaotic-map bit source, clocked at 2 MHz
 current_design alfin_logic
 
 set period 500

@@ -1,5 +1,3 @@
-# alfin_logic through the stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd).
-# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; flow/flow.tcl runs it in build/flow.
 ALFIN_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 ALFIN_ROOT := $(patsubst %/,%,$(dir $(ALFIN_FLOW)))
 ALFIN_LIBS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib

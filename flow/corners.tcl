@@ -1,6 +1,5 @@
-# POST_FINAL_REPORT_TCL: the final session's worst setup and hold slack at each corner.
-# The stock final report gives the worst over all corners; these come from the same
-# session, on its extracted parasitics and with the SDC's derate, one corner at a time.
+# the stock final report gives the worst slack over both corners, so each corner's own is
+# added to the metrics from the same session and parasitics
 set report [open $::env(REPORTS_DIR)/6_finish_corners.rpt w]
 foreach corner $::env(CORNERS) {
   foreach {check min_max} {setup -max hold -min} {

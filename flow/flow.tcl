@@ -1,12 +1,3 @@
-# Runs alfin_logic through the stock OpenROAD flow (OpenROAD-flow-scripts in $FLOW_HOME,
-# sky130hd) from the RTL to a routed, finished design in build/flow, then prints the flow
-# bench's figures from the flow's own metrics, as 'name = value':
-#   route_violations               the detailed router's count on the final design
-#   setup_slack_ns, hold_slack_ns  worst slack at the slow corner, then the fast one
-# A failed run or a missing metric is an error on stderr and exit code 1, never a value.
-#
-#   tclsh flow/flow.tcl            from the project's root (make flow)
-
 proc fail {message} {
     puts stderr "flow: $message"
     exit 1
