@@ -4,6 +4,7 @@ IVERILOG ?= iverilog
 TCLSH ?= tclsh
 MAGIC ?= magic
 PYTHON ?= $(or $(PYTHON_EXE),python3)
+GNUPLOT ?= gnuplot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LOGIC := rtl/alfin_logic.sv rtl/alfin_cosim.sv
@@ -11,7 +12,7 @@ CORNERS := tt ss_cold ff_hot
 # parallel simulations for the long sweeps; empty leaves signoff's own default
 JOBS ?=
 
-.PHONY: all build layout test tools-test logic-test signoff demo sweep-trim crossings tools clean
+.PHONY: all build layout test tools-test logic-test signoff demo sweep-trim crossings plots tools clean
 
 all: build
 
@@ -101,6 +102,20 @@ sweep-trim: build
 # document lists every result, and the target fails while any row is missed or has no value
 crossings: build
 	$(TCLSH) tools/crossings.tcl run build/crossings doc/crossings.md
+
+# the datasheet's plots from the mapdc run folders of a signoff run, by default the last
+# make test here; MODEL_RUNS takes the model bench's run folders (tt, ss_cold, ff_hot) and adds
+# its curves. tt has no map run at its own 27 C and 0.60 V, because the map rows run at the ends
+# of supply and temperature, so its curve is the 0 C, 0.55 V point
+MAPDC ?= build/signoff/alfin_chaos/spec/mapdc
+MAP_RUNS ?= tt_temp_0_vdd_0.55 ss_cold_temp_0_vdd_0.55 ff_hot_temp_70_vdd_0.65
+ORBIT_RUN ?= tt_temp_0_vdd_0.55
+MODEL_RUNS ?=
+
+plots:
+	GNUPLOT=$(GNUPLOT) $(TCLSH) tools/plots.tcl curves doc/map_curves.png \
+	    $(addprefix $(MAPDC)/,$(MAP_RUNS)) $(if $(strip $(MODEL_RUNS)),-model $(MODEL_RUNS))
+	GNUPLOT=$(GNUPLOT) $(TCLSH) tools/plots.tcl orbit doc/map_orbit.png $(MAPDC)/$(ORBIT_RUN)
 
 clean:
 	rm -rf build
