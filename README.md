@@ -5,8 +5,8 @@ node. A three-slope transfer cell is closed in a loop through a ping-pong pair o
 track-and-holds, so the held voltage iterates a chaotic map once per 2 MHz clock. A StrongARM
 latch slices each held value into one bit, and a SystemVerilog start-up and online health test
 (NIST SP 800-90B, section 4.4) releases the bits once the start-up test has passed. The IP wakes
-on `enable`, raises `ready` within 40 us and draws a fraction of a nanoampere from the analog
-rail while asleep.
+on `enable`, raises `ready` within 40 us and draws under 2 nA from the analog rail while
+asleep at ff_hot.
 
 The technique is the multiple-slope nonlinear transfer cell of M. Sachdev, "An Insightful
 Methodology for CMOS Logic and Analog Circuit Design with 500 mV Supply Voltage", section 4.4,
@@ -46,10 +46,10 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 
 Every figure below comes from `.ci/run` on a clean clone on 2026-12-25 (SIGNOFF OPEN for
 alfin_chaos, SIGNOFF PASS for chaos_core, about 23 minutes on 8 cores), except the crossings row,
-which names its own run. The map and
-whole-circuit rows run on the core extracted from its layout, with the ladder and the latch as
-schematics; the offset and sleep rows run on schematics. Rows that are not met are listed with
-their reasons in `signoff/pending`, and the design notes give each attempt.
+which names its own run. The map, whole-circuit and sleep rows run on the core extracted from
+its layout, with the ladder and the latch as schematics; the offset row runs on the latch's
+schematic. Rows that are not met are listed with their reasons in `signoff/pending`, and the
+design notes give each attempt.
 
 | figure | limit | result | netlist | corner |
 |---|---|---|---|---|
@@ -61,7 +61,7 @@ their reasons in `signoff/pending`, and the design notes give each attempt.
 | whole circuit at ff_hot | ready, no fail, 128 bits | the seed from hold A at 0.45 V never reaches ready | extracted core | not met |
 | whole circuit over mismatch | 8 samples | 6 met (ones 0.375 to 0.453), 2 take no 128 bits | extracted core | tt, not met |
 | analog rail power, running | at most 4 uW | 2.56 and 2.60 uW | extracted core | tt |
-| analog rail sleep current | at most 50 nA | 1.83 nA | schematic | ff_hot |
+| analog rail sleep current | at most 50 nA | 1.83 nA | extracted core | ff_hot |
 | comparator offset sigma | at most 10 mV | 5.91 mV | schematic | tt, 30 mismatch samples |
 | map cliff slope | at least 1.5 | 1.82 to 2.70 | extracted core | 3 corners at 0/70 C, 0.55/0.65 V |
 | fixed point inside the cliff | at least 0 mV | 67.6 to 90.2 mV | extracted core | same 12 points |
@@ -77,8 +77,9 @@ The bits meet the rows at tt but mostly alternate, so they carry far less than o
 The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its
 rising branch barely expands; a scratch evaluation on the measured curves finds that a gain of
 about 1.75 would serve the present cell, and the design notes give the cause, eight attempts and
-the next step. The model, the
-logic flow, the model's fault and the datasheet are not built yet.
+the next step. The model, the logic flow and the model's fault are not built yet. The
+datasheet, `doc/datasheet.md`, gives every row at every corner, and its model and health-test
+figures are still open.
 
 ## Use
 
@@ -95,11 +96,14 @@ then the pending list):
 `make sweep-trim` runs the map bench at the 16 trim codes on every corner and writes
 `doc/trim-sweep.md`; `make crossings` runs each block's shortest bench and the whole circuit at
 the process, supply and temperature crossings and writes `doc/crossings.md`; `make layout`
-draws the core into `build/layout/chaos_core.gds`. The long sweeps take `JOBS=N` for the
-number of simulations run side by side.
+draws the core into `build/layout/chaos_core.gds`; `make plots` draws the datasheet's map plots
+into `doc/` from the mapdc run folders of a signoff run (`MAPDC=` names their folder, and
+`MODEL_RUNS=` adds the model's curves). The long sweeps take `JOBS=N` for the number of
+simulations run side by side.
 
 ## Tools
 
 The project needs ngspice with XSPICE d_cosim, Icarus Verilog, Tcl 8.6 with tcltest, GNU make,
-Magic with the SKY130 technology files and `signoff`, the project's sign-off command. Only a `signoff run` whose last line reads
-SIGNOFF PASS is signed off. The process kit is SKY130 under `$PDK_ROOT`.
+Magic with the SKY130 technology files and `signoff`, the project's sign-off command.
+`make plots` also needs gnuplot (Debian package gnuplot-nox), which `make test` does not use.
+Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The process kit is SKY130 under `$PDK_ROOT`.
