@@ -205,6 +205,7 @@ figure mcv_entropy [mcv_entropy $counts] %.4f
 figure markov_entropy [markov_entropy $counts] %.4f
 if {$lag1 ne ""} {
     figure lag1_abs [expr {abs($lag1)}] %.4f
+    figure lag1 $lag1 %.4f
 } else {
     puts stderr "model: every bit is [lindex $counts 3], so lag1_abs is not printed"
 }

@@ -14,9 +14,10 @@ bit at the corners' own points, and its bits mostly alternate (lag-1 autocorrela
 -1.0). The 0.49 to 0.50 bit at the three points at 0 C and 0.65 V comes from a cycle of period
 3 that the hold noise dithers. The loop's gain on y is about 1.25 on the drawn core, where the
 map needs about 1.75, and the design notes (section Missed limits and rows) give the cause,
-eight attempts and the next step. The whole circuit meets its rows at tt but not at ss_cold, ff_hot or over
-mismatch, and the model and the logic's flow are not built yet. Each open row is listed under
-Not met.
+eight attempts and the next step. The whole circuit meets its rows at tt but not at ss_cold,
+ff_hot or over mismatch. The model of the map follows the drawn core within 4 to 8 mV and gives
+bits of 0.01 to 0.33 bit in the Markov estimate, so the health test runs at its floor of
+H = 0.5. Each open row is listed under Not met.
 
 Unless a table names another run, every electrical figure in this datasheet comes from the
 `.ci/run` of revision ce0f68b on a clean clone with an empty HOME, called the reference run
@@ -201,11 +202,19 @@ Each point's figures are in the first table under Map.
 
 | row | limit | corner | figure | result | netlist | run |
 |---|---|---|---|---|---|---|
-| model curve against the extracted sweep (`model_rms`) | at most 10 mV RMS over 33 points | tt | not yet run | | model | |
-| | | ss_cold | not yet run | | model | |
-| | | ff_hot | not yet run | | model | |
-| most-common-value min-entropy, 10^6 bits (`min_entropy`, stretch) | at least 0.9 bit per bit | tt | not yet run | | model | |
-| lag-1 autocorrelation magnitude, 10^6 bits (`lag1_autocorrelation`, stretch) | at most 0.05 | tt | not yet run | | model | |
+| model curve against the extracted sweep (`model_rms`) | at most 10 mV RMS over 33 points | tt | 5.27 mV | met | model and extracted core | model runs |
+| | | ss_cold | 4.18 mV | met | model and extracted core | model runs |
+| | | ff_hot | 7.31 mV | met | model and extracted core | model runs |
+| most-common-value min-entropy, 10^6 bits (`min_entropy`, stretch) | at least 0.9 bit per bit | tt | 0.787 bit | not met | model | model runs |
+| | | ss_cold | 0.710 bit | not met | model | model runs |
+| | | ff_hot | 0.994 bit | met, but the bits alternate | model | model runs |
+| lag-1 autocorrelation magnitude, 10^6 bits (`lag1_autocorrelation`, stretch) | at most 0.05 | tt | 0.729 | not met | model | model runs |
+| | | ss_cold | 0.639 | not met | model | model runs |
+| | | ff_hot | 0.997 | not met | model | model runs |
+
+The model runs are `signoff sim signoff/alfin_chaos.toml model --corner C` at each corner on
+this revision, with the core extracted from its layout (section Model). Stretch rows are printed
+and gate nothing.
 
 ### Logic
 
@@ -213,9 +222,13 @@ Each point's figures are in the first table under Map.
 |---|---|---|---|---|---|
 | logic testbench (`logic_bench`) | no failed check | 0 failures in 27 cases | met | RTL, Icarus | reference |
 | reset test (`logic_reset`) | no unknown output | 0 unknown outputs | met | RTL, Icarus | reference |
-| routing violations, stock flow (`flow_drc`) | none | not yet run | | gate level | |
-| worst setup slack, slow and fast corners, 5% derate (`flow_setup`) | at least 0 ns | not yet run | | gate level | |
-| worst hold slack, slow and fast corners, 5% derate (`flow_hold`) | at least 0 ns | not yet run | | gate level | |
+| routing violations, stock flow (`flow_drc`) | none | 0 | met | routed sky130hd netlist | flow run |
+| worst setup slack, 5% derate (`flow_setup`) | at least 0 ns | 49.27 ns slow (ss, 100 C, 1.60 V), 49.71 ns fast (ff, -40 C, 1.95 V) | met | routed sky130hd netlist | flow run |
+| worst hold slack, 5% derate (`flow_hold`) | at least 0 ns | 0.731 ns slow, 0.226 ns fast | met | routed sky130hd netlist | flow run |
+
+The flow run is `make flow` on this revision: the stock OpenROAD flow on sky130hd, 371 cells
+with fillers and taps in 3113 um^2 at 40% utilisation, in about 90 s. The worst setup slack is
+set by the 50 ns bound given to the asynchronous `enable`; register to register has about 245 ns.
 
 The logic testbench drives the logic from its own bit sequences. Driving it from the model waits
 for the model.
@@ -369,20 +382,61 @@ well below it. Keys must therefore pass through a conditioner sized from such an
 
 ## Model
 
-The model is a real-number SystemVerilog map whose breakpoints and slopes come from the corner DC
-sweeps and the one-step transient. It will carry the stack's gain, the charge-sharing ratio, the
-pedestal and the residual settling, and its noise will be injected from the `.noise` estimate on
-the map cell and the holds, labelled as an estimate. It is not built yet, so every model figure
-below is a gap.
+`model/alfin_map.sv` is a real-number map of the loop, one step a clock:
 
-| figure | model, tt, 10^6 bits | whole circuit, tt, 128 bits from each seed (reference run) |
-|---|---|---|
-| ones fraction | [gap] | 0.398, 0.375 |
-| cycles of period 8 or less | [gap] | none, none |
-| lag-1 autocorrelation | [gap] | [gap] |
-| most-common-value estimate (bit) | [gap] | [gap] |
-| Markov estimate (bit) | [gap] | [gap] |
-| model curve against the extracted sweep, RMS over 33 points | [gap] | |
+    y_held = g(x) + r (y_start - g(x)) + e0
+    x'     = G y_held + a x + c + p (y_held - y_mid)^2 + k (y_end - y_start) + n
+
+g is the map cell's DC curve y(x), piecewise linear between knots placed wherever a chord between
+two knots would miss the sweep by more than 1 mV, so the rounded vertex gets as many as it needs.
+G is the stacked hold's gain, a the share of its old value that x keeps, c the lift with the
+pedestal's constant part, p the pedestal's curvature in y, k the coupling of y into x through
+M1's gate while the other hold tracks, r the residual of first-order settling over one window
+from the value y_start that the tracking hold brings back, e0 the sampling pedestal on y, and n
+the hold noise, whose sigma is the `.noise` estimate on the core (an estimate). The slicer
+decides y against vref plus an offset, zero in the bench.
+
+The `model` bench (`tools/model.tcl`) runs the map deck on the extracted core at each corner's
+own supply and temperature. Its one-step transient starts from 25 preset levels, from -0.12 V to
+1.45 VDDA - 0.2 V, so that the loop map is measured across the sweep rather than across the
+orbit alone. g is fitted to the DC sweep, r and e0 to the tracking steps, and G, a, c, p and k
+to the one-step points by least squares. The model's loop map is then compared with the
+extracted loop map at the 33 points of the map rows (`rms_mv`), and the model is iterated 10^6
+times from a fixed seed with the logic's switch sequence. The figures below are from
+`signoff sim signoff/alfin_chaos.toml model` at each corner on this revision.
+
+| corner | G | a | c (V) | k | r | knots | noise (mV, estimate) | model against loop map, 33 points (mV RMS) | against the one-step points (mV RMS) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 0.60 V | 1.311 | 0.229 | 0.069 | 0.045 | 0.0001 | 35 | 0.97 | 5.27 | 1.52 |
+| ss_cold, 0 C, 0.55 V | 1.382 | 0.209 | 0.066 | 0.049 | 0.0050 | 30 | 1.18 | 4.18 | 6.79 |
+| ff_hot, 70 C, 0.65 V | 1.251 | 0.260 | 0.056 | 0.056 | 0.0004 | 35 | 1.04 | 7.31 | 2.19 |
+
+`model_rms` is met at every corner. The largest differences lie below the lowest x that the
+one-step transient reaches (about 0.1 V), where the extracted loop map holds its correction
+while the model keeps the a x term, and at the top of the sweep. At ss_cold the settling
+residual is larger and not quite first order, so the one-step points are matched to 6.8 mV.
+
+The model's bits, 10^6 iterations from seed 1, and the whole circuit's 128 bits at tt from each
+seed of the reference run:
+
+| figure | model, tt | model, ss_cold | model, ff_hot | whole circuit, tt, seed 0 V | seed 0.45 V |
+|---|---|---|---|---|---|
+| ones fraction | 0.422 | 0.390 | 0.501 | 0.398 | 0.375 |
+| lag-1 autocorrelation | -0.729 | -0.639 | -0.997 | -0.668 | -0.592 |
+| most-common-value estimate (bit) | 0.787 | 0.710 | 0.994 | 0.487 | 0.443 |
+| Markov estimate (bit) | 0.234 | 0.328 | 0.010 | 0.293 | 0.380 |
+| cycles of period 8 or less | | | | none | none |
+
+The model and the transistors agree on the map curve to 4 to 8 mV and on the character of the
+bits: both are dominated by alternation, with a lag-1 autocorrelation of -0.6 to -0.7 and a
+Markov estimate of 0.23 to 0.38 bit at tt. At ff_hot the model's bits alternate almost exactly
+(lag-1 of -0.997), as the whole circuit's do at that corner, where the seed from hold A at
+0.45 V never reaches ready. The most-common-value estimates differ because 128 bits leave a wide
+confidence bound (the estimate cannot exceed 0.70 bit for 128 bits even when they are
+balanced), so that figure of the whole circuit is not comparable with the model's. The whole
+circuit's devices are silent in transient, so its bits follow the map without noise, while the
+model's carry the `.noise` estimate; with a map this close to periodic, the noise decides how
+often the alternation breaks.
 
 The first 64 bits taken with `ready` high at tt in the reference run were these:
 
@@ -391,8 +445,6 @@ The first 64 bits taken with `ready` high at tt in the reference run were these:
 | 0 V | 0100101010100101001010101001010101001010000101000001010010101010 |
 | 0.45 V | 1000000101000101010100101010100101010100101000000010100101000101 |
 
-When the model's run folders exist, `make plots MODEL_RUNS="..."` adds each corner's model curve
-and the extracted points it was fitted to (`model_curve.dat`) to Figure 1.
 
 ## Layout
 

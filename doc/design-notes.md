@@ -20,7 +20,7 @@ tracks M3. The ladder is a string of 21 units of 25 kohm from VDDA down to an lv
 tree picks one of taps 5 to 20 for the replica (a quarter of M2 with four times its resistor,
 loaded by a diode a quarter of M3), which sets vc so that M3 carries what M2 carries at that tap.
 One divider from the diode gives vshift at 0.30 (0.10 to 0.13 V), vstart at 0.65 and vref at
-0.90 of the diode voltage. Both holds track vstart while the logic's `preset` is high during
+0.85 of the diode voltage. Both holds track vstart while the logic's `preset` is high during
 SETTLE, so a wake from 0 V starts near the fixed point rather than in the trap at the top of x.
 
 ### The loop gain is 1.5, not 2
@@ -52,7 +52,9 @@ With vref at 0.75 of the middle tap of the string, the loop map's best slicing l
 `vref_best_v`) sat 6 to 13 mV above vref at 0 C and 13 to 25 mV below it at 70 C at tt, and the
 bits at 70 C and 0.65 V came out one in three (`make sweep-trim`, code 11). The best levels are
 0.875 to 0.916 of the diode voltage at all four points against 0.70 to 0.78 of the middle tap,
-so vref now comes from the diode's divider at 0.90, and the middle tap's divider is gone.
+so vref now comes from the diode's divider, and the middle tap's divider is gone. The divider
+first put vref at 0.90; with the core drawn it sits at 0.85, where the loop map's bits are
+balanced at 0 and 70 C (`circuits/vc_ladder.sp`).
 
 ### The drawn core loses a sixth of the loop gain
 
@@ -190,6 +192,54 @@ margin to -55 mV, a cycle of period 4 appears, and y misses its DC value by 15.9
 circuit takes its 128 bits at three crossings; at tt 70 C 0.60 V and at fs ready never rises,
 the start-up test failing on bits that alternate. No block was mended for them: each follows
 from the map, whose next step is above.
+
+## Model of the map
+
+`model/alfin_map.sv` steps the loop once a clock: the tracking hold settles from the value it
+brings back towards the cell's DC curve g(x), piecewise linear between knots that keep every
+sample of the sweep within 1 mV, and the stack gives x' = G y + a x + c + p (y - y_mid)^2 +
+k (y_end - y_start) plus the hold noise of the `.noise` estimate. `tools/model.tcl` fits g to the
+DC sweep, the residual r and pedestal e0 to the tracking steps, and G, a, c, p and k to the
+one-step points, all by least squares, on the extracted core at each corner; the figures are in
+the datasheet (section Model).
+
+### The model missed the loop map by 23 mV
+
+The first model bench used the map deck's own 17 preset levels, which put x_start between 0.28
+and 1.05 V at tt, while the 33 points of the comparison span the sweep from 0 to 1.32 V. Outside
+the one-step points the extracted loop map holds its correction, and the model keeps its a x
+term, so the two parted by up to 68 mV at x = 0 and by 23 mV RMS (`signoff sim model --corner
+tt`). Within the one-step points they agreed within 4 mV. The model bench now runs the deck with
+25 levels from -0.12 V to 1.45 VDDA - 0.2 V, so that the one-step points span x from 0.07 to
+0.11 V up to 0.11 V short of the top at the three corners, and the RMS fell to 4.2 to 7.3 mV.
+
+### A level below zero pulled y down
+
+The deck held both holds on its first preset level through the DC sweep and the noise run. At
+-0.12 V the track switches' gates sit above their sources, and at ff_hot their leakage pulled y
+down by 0.6 mV on the flat top and the noise estimate read 4.98 mV instead of 1.04 mV. The holds
+now sit at 20 mV through the sweep whatever the first level, and the model bench's noise
+figures equal the map bench's at the same point.
+
+### A circuit slip for the model
+
+Three slips were tried on copies at tt, each through the model bench: the latch's sampling
+switches on the wrong clock phase, the vshift decoupling capacitors on vstart, and the
+replica's source resistor a decade long. Each moved the model's fitted figures (the latch slip
+raised the noise estimate from 0.98 to 1.30 mV; the replica slip moved the lift from 69 to 58 mV,
+the coupling from 0.045 to 0.057 and the settling residual tenfold), but none moved `rms_mv` past
+4.9 to 5.5 mV, because the model is fitted to each corner's own curve and follows a changed
+circuit. The replica slip also starves M3 and the limiter, and the map bench catches it:
+`map_slope` falls to 1.15 at ss_cold 0 C 0.55 V, and `map_settle` reaches 22 mV at tt 0 C
+0.55 V. It is the planted fault `replica_resistor_decade_long`, aimed at `map_slope`.
+
+## Logic flow
+
+`flow/flow.tcl` takes `alfin_logic` through the stock OpenROAD flow on sky130hd with the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate in the SDC. The
+run of this revision (`make flow`, about 90 s) routes 371 cells with no violation, with setup
+slack of 49.3 ns slow and 49.7 ns fast, set by the 50 ns bound on the asynchronous `enable`, and
+hold slack of 0.73 ns slow and 0.23 ns fast, on the wake synchroniser.
 
 ## Recorded figures
 
