@@ -251,21 +251,22 @@ the DC shape corrected to a one-step transient of the core from 17 preset levels
 core that loop map is about x' = 1.25 y + 0.16 x at tt (design notes, section The drawn core
 loses a sixth of the loop gain).
 
-Figure 1 shows the DC curves at the three process corners, and Figure 2 the one-step points over
+Figure 1 shows the curves at the three process corners, and Figure 2 the one-step points over
 the DC curve at tt. The gap between them is what the loop loses within one clock to the charge
 shared with x and to the stack's parasitics.
 
 ![Map curves at the three process corners](map_curves.png)
 
-Figure 1. DC map curves g(x) of the extracted core at tt 0 C 0.55 V, ss_cold 0 C 0.55 V and
-ff_hot 70 C 0.65 V, with the line x' = x. From the mapdc run folders of the reference run, drawn
-by `make plots`. tt has no run at its own point, so its curve is the 0 C, 0.55 V point.
+Figure 1. Map curves of the extracted core at each corner's own point (tt 27 C 0.60 V, ss_cold
+0 C 0.55 V, ff_hot 70 C 0.65 V): the DC curve g(x), the extracted loop map at the 33 points and
+the model's loop map at the same points, with the line x' = x. From the model runs of this
+revision (section Model), drawn by `make plots`.
 
 ![One clock of the loop against the DC curve at tt](map_orbit.png)
 
-Figure 2. One clock of the loop at tt 0 C 0.55 V, as x_next against x_start from the one-step
-transient (17 points), over the DC curve of the same run. From the mapdc run folder of
-the reference run, drawn by `make plots`.
+Figure 2. One clock of the loop at tt 27 C 0.60 V, as x_next against x_start from the one-step
+transient (25 points), over the DC curve of the same run. From the model run at tt of this
+revision, drawn by `make plots`.
 
 The judged figures at each point, at the code of each process corner:
 
