@@ -20,20 +20,20 @@ module alfin_logic (
     output logic fail
 );
 
-    // health test, NIST SP 800-90B section 4.4
-    // stated min-entropy H = 0.8 = 4/5 bit per bit, false-alarm rate alpha = 2^-20
+    // health test, NIST SP 800-90B section 4.4, cutoffs from tools/cutoffs.tcl
+    // H = 1/2 bit per bit, the floor of its range, and false-alarm rate alpha = 2^-20
     localparam int ALPHA_LOG2 = 20;
-    localparam int ENTROPY_NUM = 4;
-    localparam int ENTROPY_DEN = 5;
+    localparam int ENTROPY_NUM = 1;
+    localparam int ENTROPY_DEN = 2;
 
-    // repetition count: 1 + ceil(20 / 0.8) = 1 + ceil(100 / 4) = 1 + 25 = 26
+    // repetition count: 1 + ceil(20 / 0.5) = 41
     localparam int RCT_CUTOFF = 1 + (ALPHA_LOG2 * ENTROPY_DEN + ENTROPY_NUM - 1) / ENTROPY_NUM;
 
-    // adaptive proportion over 64 bits: 1 + CRITBINOM(64, 2^-0.8, 1 - 2^-20)
-    // with p = 2^-0.8 = 0.5743 the binomial tail is P(X >= 54) = 3.8e-6 and
-    // P(X >= 55) = 9.1e-7, either side of 2^-20 = 9.5e-7, so CRITBINOM = 54
+    // adaptive proportion over 64 bits: 1 + CRITBINOM(64, 2^-0.5, 1 - 2^-20)
+    // with p = 2^-0.5 = 0.7071 the binomial tail is P(X >= 60) = 5.1e-6 and
+    // P(X >= 61) = 7.8e-7, either side of 2^-20 = 9.5e-7, so CRITBINOM = 60
     localparam int WINDOW = 64;
-    localparam int CRITBINOM = 54;
+    localparam int CRITBINOM = 60;
     localparam int APT_CUTOFF = 1 + CRITBINOM;
 
     // RCT and APT both pass a 1010 lock, so every window is also checked for a
