@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 `default_nettype none
 
-module alfin_logic_tb;
+// MAP set runs the logic around the map model, one map a simulation, chosen by +map_case=
+module alfin_logic_tb #(parameter bit MAP = 1'b0);
 
     localparam real PERIOD = 500.0;
     localparam real READY_LIMIT = 73 * PERIOD;
@@ -12,10 +13,15 @@ module alfin_logic_tb;
     localparam int MAX_PERIOD = 8;
     localparam int SETTLE_CLOCKS = 4;
     localparam int WAIT_CLOCKS = 150;
+    localparam real ENTROPY = 0.5;
+    localparam int ALPHA_LOG2 = 20;
 
     logic clk = 1'b0;
     logic enable;
-    logic q = 1'bx;
+    logic latch_q = 1'bx;
+    wire map_q;
+    int tie = -1;
+    wire q = !MAP ? latch_q : tie == 0 ? 1'b0 : tie == 1 ? 1'b1 : map_q;
 
     wire wake;
     wire trk_a;
@@ -47,6 +53,17 @@ module alfin_logic_tb;
         .ready  (ready),
         .fail   (fail)
     );
+
+    generate
+        if (MAP) begin : map_core
+            alfin_map map (
+                .wake(wake), .preset(preset), .trk_a(trk_a), .trk_b(trk_b), .sel_a(sel_a),
+                .sel_b(sel_b), .lclk(lclk), .q(map_q)
+            );
+        end else begin : no_map
+            assign map_q = 1'b0;
+        end
+    endgenerate
 
     always #(PERIOD / 2) clk = !clk;
 
@@ -105,7 +122,8 @@ module alfin_logic_tb;
     endfunction
 
     // latch model
-    // q settles 10 ns after lclk rises and holds until the next firing
+    // q settles 10 ns after lclk rises and holds until the next firing; the map model's q
+    // settles 1 ns after lclk, so it is read at the same time
     typedef enum {RANDOM, STUCK, PATTERN, SCRIPT} source_kind;
 
     source_kind source = RANDOM;
@@ -148,11 +166,12 @@ module alfin_logic_tb;
 
     always @(posedge lclk) begin
         #10;
-        q = next_decision(firing);
+        if (!MAP)
+            latch_q = next_decision(firing);
         previous = latest;
-        latest = q;
+        latest = MAP ? q : latch_q;
         if (firing >= FIRST_TESTED && firing < FIRST_TESTED + WINDOW)
-            startup_window[firing - FIRST_TESTED] = q;
+            startup_window[firing - FIRST_TESTED] = latest;
         firing++;
     end
 
@@ -436,10 +455,10 @@ module alfin_logic_tb;
 
     task automatic run_cutoffs();
         begin_case("cutoffs");
-        rct_cutoff = 1 + $rtoi($ceil(20.0 / 0.8));
-        apt_cutoff = binomial_cutoff(WINDOW, 2.0 ** -0.8, 2.0 ** -20);
-        check(rct_cutoff == 26, $sformatf("repetition cutoff worked to %0d", rct_cutoff));
-        check(apt_cutoff == 55, $sformatf("proportion cutoff worked to %0d", apt_cutoff));
+        rct_cutoff = 1 + $rtoi($ceil(ALPHA_LOG2 / ENTROPY));
+        apt_cutoff = binomial_cutoff(WINDOW, 2.0 ** -ENTROPY, 2.0 ** -ALPHA_LOG2);
+        check(rct_cutoff == 41, $sformatf("repetition cutoff worked to %0d", rct_cutoff));
+        check(apt_cutoff == 61, $sformatf("proportion cutoff worked to %0d", apt_cutoff));
         check(dut.RCT_CUTOFF == rct_cutoff, $sformatf("design repetition cutoff %0d", dut.RCT_CUTOFF));
         check(dut.APT_CUTOFF == apt_cutoff, $sformatf("design proportion cutoff %0d", dut.APT_CUTOFF));
         end_case();
@@ -544,8 +563,9 @@ module alfin_logic_tb;
         return bits;
     endfunction
 
-    // ones except at the first few of ten scattered places
-    localparam logic [59:0] ZERO_PLACES = {6'd61, 6'd55, 6'd50, 6'd41, 6'd37, 6'd30, 6'd22, 6'd17, 6'd11, 6'd4};
+    // ones except at the first few of four places, spread so that no run reaches the
+    // repetition cutoff
+    localparam logic [23:0] ZERO_PLACES = {6'd8, 6'd48, 6'd32, 6'd16};
 
     function automatic logic [WINDOW-1:0] proportion_script_bits(int zeros);
         logic [WINDOW-1:0] bits;
@@ -677,10 +697,7 @@ module alfin_logic_tb;
         end_case();
     endtask
 
-    initial begin
-        run_cutoffs();
-        run_reset();
-
+    task automatic run_latch_cases();
         run_healthy("healthy_after_rise", 32'h00000001, 0.001, 1'b1);
         run_healthy("healthy_quarter", 32'h1234abcd, 125.0, 1'b0);
         run_healthy("healthy_before_fall", 32'h5eed0003, 249.999, 1'b1);
@@ -695,20 +712,139 @@ module alfin_logic_tb;
         run_pattern("period_8", 16'b1000_1011, 8, 1'b0);
         run_pattern("period_9", 16'b0_0100_1011, 9, 1'b1);
 
-        run_script("repeat_25", run_script_bits(20, 25), 25, -1, 1'b1);
-        run_script("repeat_26", run_script_bits(20, 26), 26, -1, 1'b0);
-        run_script("proportion_54", proportion_script_bits(10), 8, 54, 1'b1);
-        run_script("proportion_55", proportion_script_bits(9), 8, 55, 1'b0);
+        run_script("repeat_40", run_script_bits(20, 40), 40, -1, 1'b1);
+        run_script("repeat_41", run_script_bits(20, 41), 41, -1, 1'b0);
+        run_script("proportion_60", proportion_script_bits(4), 15, 60, 1'b1);
+        run_script("proportion_61", proportion_script_bits(3), 16, 61, 1'b0);
         run_script("lock_broken_first", broken_lock_bits(0), 2, 33, 1'b1);
         run_script("lock_broken_last", broken_lock_bits(WINDOW - 1), 2, 33, 1'b1);
 
         run_online_script("online_lock_1010", lock_bits(), 1'b0);
         run_online_script("online_lock_broken_first", broken_lock_bits(0), 1'b1);
-        run_online_script("online_proportion_54", proportion_script_bits(10), 1'b1);
-        run_online_script("online_proportion_55", proportion_script_bits(9), 1'b0);
+        run_online_script("online_proportion_60", proportion_script_bits(4), 1'b1);
+        run_online_script("online_proportion_61", proportion_script_bits(3), 1'b0);
         run_stick_after_ready();
         run_sleep_with_bit("sleep_clock_high", 1'b1);
         run_sleep_with_bit("sleep_clock_low", 1'b0);
+    endtask
+
+    // map cases
+    // the logic drives the map model and slices its y, one map a simulation
+    localparam int ONLINE_WINDOWS = 16;
+    string map_case;
+
+    function automatic string window_text(logic [WINDOW-1:0] window);
+        string text;
+        text = "";
+        for (int n = 0; n < WINDOW; n++)
+            text = {text, window[n] ? "1" : "0"};
+        return text;
+    endfunction
+
+    // an ideal tent map reaches ready and stays there
+    task automatic run_map_tent();
+        begin_case("map_tent");
+        go_to_sleep(3);
+        wake_after(200.0);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+        check_bits(WINDOW);
+        repeat (ONLINE_WINDOWS * WINDOW) @(negedge clk);
+        check(ready === 1'b1 && fail === 1'b0,
+              $sformatf("ready %b and fail %b %0d windows after ready", ready, fail, ONLINE_WINDOWS));
+        go_to_sleep(1);
+        end_case();
+    endtask
+
+    // the circuit's own map at tt, from the model's fit to the drawn core
+    task automatic run_map_circuit();
+        begin_case("map_circuit");
+        go_to_sleep(3);
+        wake_after(200.0);
+        for (int clocks = 0; clocks < WAIT_CLOCKS + ONLINE_WINDOWS * WINDOW && fail !== 1'b1; clocks++)
+            @(negedge clk);
+        $display("map_circuit: start-up window %s", window_text(startup_window));
+        $display("map_circuit: ready rose %0d times, %0d rising edges after enable", ready_rises, ready_edges);
+        if (fail === 1'b1)
+            $display("map_circuit: fail raised %0d rising edges after enable", fail_edges);
+        else
+            $display("map_circuit: fail low for %0d rising edges after enable", edges_since_enable);
+        check_startup();
+        check(ready === 1'b1 && fail === 1'b0,
+              $sformatf("ready %b and fail %b %0d windows after ready", ready, fail, ONLINE_WINDOWS));
+        go_to_sleep(1);
+        end_case();
+    endtask
+
+    // the lift moved so that the orbit locks into a stable cycle. The orbit needs a few clocks
+    // to lock, so the start-up window can begin before the lock and pass, and the period check
+    // of the first online window is then the one that fails.
+    task automatic run_map_lock();
+        begin_case("map_lock");
+        go_to_sleep(3);
+        wake_after(200.0);
+        repeat (WAIT_CLOCKS + WINDOW) @(posedge clk);
+        $display("map_lock: start-up window %s", window_text(startup_window));
+        $display("map_lock: ready rose %0d times, fail %0d rising edges after enable", ready_rises, fail_edges);
+        check_settle();
+        check(fail === 1'b1, "fail not raised on a locked map");
+        check(fail_edges > 0 && fail_edges <= READY_EDGES + WINDOW,
+              $sformatf("fail %0d rising edges after enable, later than the first online window", fail_edges));
+        check(ready === 1'b0 && bit_out === 1'b0, "ready or bit high after fail");
+        check(bits_before_ready == 0, "bit high before ready");
+        if (ready_rises > 0)
+            check(fail_rise_time == ready_fall_time, "ready did not fall on the edge that raised fail");
+        go_to_sleep(1);
+        check(fail === 1'b0, "fail held after enable fell");
+        end_case();
+    endtask
+
+    // every decision the same, from a map whose y never reaches vref or from q tied
+    task automatic run_map_stuck(string name);
+        begin_case(name);
+        go_to_sleep(3);
+        wake_after(200.0);
+        repeat (WAIT_CLOCKS) @(posedge clk);
+        check(fail_edges == FIRST_TAKEN_EDGE + rct_cutoff - 1,
+              $sformatf("fail %0d rising edges after enable, the repetition count gives %0d",
+                        fail_edges, FIRST_TAKEN_EDGE + rct_cutoff - 1));
+        check_rejected(name);
+        end_case();
+    endtask
+
+    task automatic run_map_case();
+        if (!$value$plusargs("map_case=%s", map_case)) begin
+            $display("alfin_logic_tb: error: no +map_case= given");
+            $finish;
+        end
+        // case on a string does not compare in Icarus, so the names are tested in turn
+        if (map_case == "tent")
+            run_map_tent();
+        else if (map_case == "circuit")
+            run_map_circuit();
+        else if (map_case == "lock")
+            run_map_lock();
+        else if (map_case == "low")
+            run_map_stuck("map_low");
+        else if (map_case == "tied_one") begin
+            tie = 1;
+            run_map_stuck("map_tied_one");
+        end else if (map_case == "tied_zero") begin
+            tie = 0;
+            run_map_stuck("map_tied_zero");
+        end else begin
+            $display("alfin_logic_tb: error: unknown map case %s", map_case);
+            $finish;
+        end
+    endtask
+
+    initial begin
+        run_cutoffs();
+        run_reset();
+        if (MAP)
+            run_map_case();
+        else
+            run_latch_cases();
 
         $display("cases = %0d", cases);
         if (misses != "")
