@@ -11,7 +11,7 @@ CORNERS := tt ss_cold ff_hot
 # parallel simulations for the long sweeps; empty leaves signoff's own default
 JOBS ?=
 
-.PHONY: all build layout test tools-test logic-test signoff demo sweep-trim crossings tools clean
+.PHONY: all build layout test tools-test logic-test false-alarms signoff demo sweep-trim crossings tools clean
 
 all: build
 
@@ -73,6 +73,24 @@ signoff: build
 	exit $$status
 
 test: build tools-test logic-test signoff
+
+# the health test on the map model over 10^6 tested decisions, kept out of make test because the
+# two maps take about two and a half minutes; each failure drops enable for one clock and wakes
+# the logic again
+FALSE_ALARM_MAPS := tests/logic/map_tt.par tests/logic/map_tent.par
+
+false-alarms:
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -s alfin_false_alarms -o build/rtl/alfin_false_alarms.vvp \
+	    rtl/alfin_logic.sv model/alfin_map.sv tests/logic/alfin_false_alarms.sv
+	@for map in $(FALSE_ALARM_MAPS); do \
+	    log=build/rtl/false-alarms.$$(basename $$map .par).log; \
+	    echo "== $$map"; \
+	    vvp -n build/rtl/alfin_false_alarms.vvp +map_params=$$map +map_seed=1 +decisions=1000000 > $$log 2>&1; \
+	    cat $$log; \
+	    grep -qx 'decisions = 1000000' $$log && grep -qx 'unknown_outputs = 0' $$log \
+	        || { echo "make: the false-alarm run on $$map stopped early or saw unknown outputs" >&2; exit 1; }; \
+	done
 
 demo: build
 	@SIGNOFF=$(SIGNOFF) $(TCLSH) tools/demo.tcl

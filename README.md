@@ -96,7 +96,10 @@ then the pending list):
 `doc/trim-sweep.md`; `make crossings` runs each block's shortest bench and the whole circuit at
 the process, supply and temperature crossings and writes `doc/crossings.md`; `make layout`
 draws the core into `build/layout/chaos_core.gds`. The long sweeps take `JOBS=N` for the
-number of simulations run side by side.
+number of simulations run side by side. `make false-alarms` runs the logic around the map model
+for 10^6 tested decisions on the circuit's tt map and on an ideal tent map and counts the
+health test's failures. `tclsh tools/cutoffs.tcl ESTIMATE` prints the health test's cutoffs and
+detection figures for a min-entropy estimate.
 
 ## Tools
 

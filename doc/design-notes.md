@@ -226,6 +226,47 @@ the 4 uW limit and the 3 uW budget. The map cell's own current, weighted over th
 orbit, is in the table above (`orbit_current_ua`); the ladder with its replica draws about
 0.5 uA at tt.
 
+### Health test
+
+The health test's H is restated from the model's bits as the lesser of the most-common-value
+and Markov estimates (Recommendation for the Entropy Sources Used for Random Bit Generation,
+sections 6.3.1 and 6.3.3), held between 0.5 and 0.8. The lesser of two estimators is an upper
+bound on a full non-IID assessment. At tt the model's 10^6 bits (`tests/logic/map_tt.par`, map
+seed 1, a scratch run of the model bench's driver) give 0.786 and 0.235 bit, so H stays at its
+floor of 1/2 and the logic's cutoffs are those of H = 1/2. The other corners were not run for
+this, since any estimate below 0.5 gives the same cutoffs and the worst corner's estimate cannot
+be above tt's.
+
+`tools/cutoffs.tcl` takes the estimate, clamps it and prints the cutoffs and their detection
+figures, in exact binomial arithmetic. The start-up figures include the decision taken on the
+edge that raises ready, which the repetition count checks on that edge. Online windows are
+counted from the first after ready, with the repetition count's run carried from window to
+window. The ideal source is independent with its more likely value at probability 2^-H.
+
+| figure | H = 1/2 (in the logic) | H = 0.8 |
+|---|---|---|
+| repetition count cutoff | 41 | 26 |
+| adaptive proportion cutoff, 64-bit window | 61 | 55 |
+| decisions for a stuck source to fail | 41 | 26 |
+| p(1) = 0.9, start-up test fails (all three tests) | 0.119 | 0.847 |
+| p(1) = 0.9, start-up test fails on the repetition count alone | 0.045 | 0.308 |
+| p(1) = 0.9, start-up test fails on the adaptive proportion alone | 0.102 | 0.815 |
+| p(1) = 0.9, expected online windows to the first failure after ready | 7.0 | 1.18 |
+| ideal source at H, start-up false alarm per wake | 6.0e-6 | 1.04e-5 |
+
+`make false-alarms` runs the logic around the model for 10^6 tested decisions a map, map seed
+1, and wakes it again after each failure. The circuit's tt map raised fail once, by the period
+check of an online window at decision 716,289, in 15,622 online windows and two start-up
+windows. The ideal tent map (`tests/logic/map_tent.par`) raised none in 15,623 online windows.
+Both maps together took 2 minutes 33 s on one core. In the logic testbench the tt map reaches
+ready 72 rising edges after enable and keeps fail low for the 16 windows that follow.
+
+A map that locks into a short cycle within its first few decisions can pass the start-up test,
+because the period check asks for the period over the whole window. The tent map with its lift
+at 0.45 does so: its start-up window opens with two decisions before the 1010 lock, ready rises,
+and the period check of the first online window raises fail 136 rising edges after enable, after
+64 locked bits have left.
+
 ### CI time
 
 `make signoff` by hand took 24 minutes on 8 cores with both configurations side by side
