@@ -100,7 +100,11 @@ draws the core into `build/layout/chaos_core.gds`; `make flow` takes the logic t
 OpenROAD flow on sky130hd into `build/flow` in about 80 s and prints the router's violations and
 each corner's slack; `make plots` draws the datasheet's map plots into `doc/` from the mapdc run
 folders of a signoff run (`MAPDC=` names their folder, and `MODEL_RUNS=` adds the model's
-curves). The long sweeps take `JOBS=N` for the number of simulations run side by side.
+curves). `make false-alarms` runs the logic around the map model for 10^6 tested decisions on
+the circuit's tt map and on an ideal tent map and counts the health test's failures, and
+`tclsh tools/cutoffs.tcl ESTIMATE` prints the health test's cutoffs and detection figures for a
+min-entropy estimate. The long sweeps take `JOBS=N` for the number of simulations run side by
+side.
 
 ## Tools
 
