@@ -189,9 +189,12 @@ module alfin_map (
             hold_b = y;
         end
 
-    // slicer, a nanosecond after its clock so that the hold has sampled y
-    always @(posedge lclk)
-        q <= #1 wake && (y - vref - slicer_offset > 0.0);
+    // slicer, a nanosecond after its clock: the tracking hold samples y on the same edge, and
+    // an intra-assignment delay would read y before that
+    always @(posedge lclk) begin
+        #1;
+        q <= wake && (y - vref - slicer_offset > 0.0);
+    end
 
     always @(negedge wake)
         q <= 1'b0;

@@ -353,11 +353,16 @@ stated min-entropy H per bit and a false-alarm rate alpha = 2^-20.
 
 | test | rule | cutoff |
 |---|---|---|
-| repetition count | fails when a run of equal decisions reaches the cutoff | 1 + ceil(20 / H) = [gap: RCT cutoff] |
-| adaptive proportion | fails when, in a 64-bit window, the first decision's value occurs cutoff times | 1 + CRITBINOM(64, 2^-H, 1 - alpha) = [gap: APT cutoff] |
+| repetition count | fails when a run of equal decisions reaches the cutoff | 1 + ceil(20 / H) = 41 |
+| adaptive proportion | fails when, in a 64-bit window, the first decision's value occurs cutoff times | 1 + CRITBINOM(64, 2^-H, 1 - alpha) = 61 |
 | short period | fails when a 64-bit window repeats with a period p of 8 or less (b[n + p] = b[n] throughout) | none; a fair source fails under 2^-55 of its windows |
 
-H = [gap: H, bit per bit, with the run that gave it].
+H = 0.5 bit per bit, the floor of the rule that restates it. H is the lesser of the
+most-common-value and Markov estimates of the model's 10^6 bits at the worst corner, held
+between 0.5 and 0.8. The model runs (section Model) give 0.234 bit at tt, 0.328 at ss_cold and
+0.010 at ff_hot in the Markov estimate, so the map's bits fall short of the 0.5 that the cutoffs
+assume, and that shortfall is listed under Not met. The cutoffs and the figures below come from
+`tools/cutoffs.tcl`.
 
 The repetition-count and adaptive-proportion tests both pass a 1010 lock, which is the way a
 chaotic map fails, so the start-up test also rejects any period of 8 or less. The start-up test
@@ -367,14 +372,18 @@ runs on every bit, and the adaptive-proportion and period tests on consecutive 6
 
 | case | figure |
 |---|---|
-| stuck source, detected within | [gap: bits] |
-| source with p(1) = 0.9, start-up window failed with probability | [gap] |
-| source with p(1) = 0.9, caught online within about | [gap: windows] |
-| start-up false alarms of a healthy source, per wake | [gap] |
-| false alarms of the healthy model over its 10^6 bits | [gap] |
+| stuck source, detected within | 41 decisions |
+| source with p(1) = 0.9, start-up window failed with probability | 0.119 (0.045 by the repetition count alone, 0.102 by the adaptive proportion alone) |
+| source with p(1) = 0.9, caught online after ready within, on average | 7.0 windows of 64 |
+| start-up false alarms of an independent source at H = 0.5, per wake | 6.0e-6 |
+| fails of the tt model over 10^6 tested decisions (`make false-alarms`) | FA_TT, in 15,622 online windows |
 
-The logic of the reference run is built for H = 0.8 (repetition-count cutoff 26,
-adaptive-proportion cutoff 55), which the map of the drawn core does not support.
+The whole-circuit figures of the reference run were taken with the earlier cutoffs of H = 0.8
+(repetition count 26, adaptive proportion 55), which the map does not support. A map that locks
+into a short cycle within the first few decisions of the start-up window can still pass it,
+because the period check asks for the period over the whole window: the ideal tent map with its
+lift moved to 0.45 V opens with two decisions before a 1010 lock, raises ready, and fails on the
+first online window, after 64 locked bits have left (logic testbench, design notes).
 
 H is the lesser of the SP 800-90B most-common-value and Markov estimates (sections 6.3.1 and
 6.3.3). That pair of estimators gives an upper bound on a full SP 800-90B non-IID assessment,

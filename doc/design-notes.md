@@ -281,11 +281,11 @@ orbit, is in the table above (`orbit_current_ua`); the ladder with its replica d
 The health test's H is restated from the model's bits as the lesser of the most-common-value
 and Markov estimates (Recommendation for the Entropy Sources Used for Random Bit Generation,
 sections 6.3.1 and 6.3.3), held between 0.5 and 0.8. The lesser of two estimators is an upper
-bound on a full non-IID assessment. At tt the model's 10^6 bits (`tests/logic/map_tt.par`, map
-seed 1, a scratch run of the model bench's driver) give 0.786 and 0.235 bit, so H stays at its
-floor of 1/2 and the logic's cutoffs are those of H = 1/2. The other corners were not run for
-this, since any estimate below 0.5 gives the same cutoffs and the worst corner's estimate cannot
-be above tt's.
+bound on a full non-IID assessment. The model bench's 10^6 bits at each corner (`signoff sim
+model`, map seed 1) give a Markov estimate of 0.234 bit at tt, 0.328 at ss_cold and 0.010 at
+ff_hot, below their most-common-value estimates of 0.787, 0.710 and 0.994, so the worst corner
+is ff_hot at 0.010 bit, H stays at its floor of 1/2, and the logic's cutoffs are those of
+H = 1/2. The shortfall stands in `signoff/pending`.
 
 `tools/cutoffs.tcl` takes the estimate, clamps it and prints the cutoffs and their detection
 figures, in exact binomial arithmetic. The start-up figures include the decision taken on the
