@@ -53,23 +53,6 @@ proc interpolate {values x} {
     return [expr {$v0 + ([lindex $values $low+1] - $v0) * ($x - $x0) / ([lindex $xs $low+1] - $x0)}]
 }
 
-# linear between the one-step points, held beyond the end ones
-proc correction {starts values x} {
-    if {$x <= [lindex $starts 0]} {
-        return [lindex $values 0]
-    }
-    if {$x >= [lindex $starts end]} {
-        return [lindex $values end]
-    }
-    set k 1
-    while {[lindex $starts $k] < $x} {
-        incr k
-    }
-    set x0 [lindex $starts $k-1]
-    set v0 [lindex $values $k-1]
-    return [expr {$v0 + ([lindex $values $k] - $v0) * ($x - $x0) / ([lindex $starts $k] - $x0)}]
-}
-
 # the next held value; an orbit must stay on the sweep
 proc step {x} {
     global es xFirst xLast slack
@@ -481,12 +464,13 @@ foreach row $rows {
     set settle [expr {max($settle, abs($end - $dc))}]
 }
 
-# effective map E and held y on the sweep
+# effective map E and held y on the sweep, corrected linearly between the one-step points and
+# held beyond the end ones
 set es {}
 set heldYs {}
 foreach x $xs g $gs y $ys {
-    lappend es [expr {$g + [correction $starts $xResiduals $x]}]
-    lappend heldYs [expr {$y + [correction $starts $yResiduals $x]}]
+    lappend es [expr {$g + [interpolate_on $starts $xResiduals $x]}]
+    lappend heldYs [expr {$y + [interpolate_on $starts $yResiduals $x]}]
 }
 set squares 0.0
 foreach residual $xResiduals {

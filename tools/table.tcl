@@ -59,3 +59,20 @@ proc read_table {path columns} {
     }
     return $rows
 }
+
+# linear interpolation on sorted abscissae, held beyond the ends
+proc interpolate_on {xs values x} {
+    if {$x <= [lindex $xs 0]} {
+        return [lindex $values 0]
+    }
+    if {$x >= [lindex $xs end]} {
+        return [lindex $values end]
+    }
+    set k 1
+    while {[lindex $xs $k] < $x} {
+        incr k
+    }
+    set x0 [lindex $xs $k-1]
+    set v0 [lindex $values $k-1]
+    return [expr {$v0 + ([lindex $values $k] - $v0) * ($x - $x0) / ([lindex $xs $k] - $x0)}]
+}

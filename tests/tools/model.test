@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 source [file join $root tools entropy.tcl]
+source [file join $root tools table.tcl]
 source [file join $root tools modelfit.tcl]
 
 proc fail {message} {

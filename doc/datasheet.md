@@ -376,7 +376,7 @@ runs on every bit, and the adaptive-proportion and period tests on consecutive 6
 | source with p(1) = 0.9, start-up window failed with probability | 0.119 (0.045 by the repetition count alone, 0.102 by the adaptive proportion alone) |
 | source with p(1) = 0.9, caught online after ready within, on average | 7.0 windows of 64 |
 | start-up false alarms of an independent source at H = 0.5, per wake | 6.0e-6 |
-| fails of the tt model over 10^6 tested decisions (`make false-alarms`) | FA_TT, in 15,622 online windows |
+| fails of the tt model over 10^6 tested decisions (`make false-alarms`) | none in 15,623 online windows |
 
 The whole-circuit figures of the reference run were taken with the earlier cutoffs of H = 0.8
 (repetition count 26, adaptive proportion 55), which the map does not support. A map that locks

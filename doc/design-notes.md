@@ -221,6 +221,14 @@ down by 0.6 mV on the flat top and the noise estimate read 4.98 mV instead of 1.
 now sit at 20 mV through the sweep whatever the first level, and the model bench's noise
 figures equal the map bench's at the same point.
 
+### The model's slicer read y one step late
+
+The slicer took `q <= #1 (y > vref)` on the rising edge of `lclk`, the same edge on which the
+tracking hold samples y, and an intra-assignment delay evaluates its right-hand side at once, so
+every decision read the y of the clock before (every one of 2000 in the model bench's driver,
+found when the logic testbench was put around the model). The slicer now waits a nanosecond before it reads y. The
+entropy estimates, taken on counts, barely move with a one-step shift.
+
 ### A circuit slip for the model
 
 Three slips were tried on copies at tt, each through the model bench: the latch's sampling
@@ -305,10 +313,11 @@ window. The ideal source is independent with its more likely value at probabilit
 | ideal source at H, start-up false alarm per wake | 6.0e-6 | 1.04e-5 |
 
 `make false-alarms` runs the logic around the model for 10^6 tested decisions a map, map seed
-1, and wakes it again after each failure. The circuit's tt map raised fail once, by the period
-check of an online window at decision 716,289, in 15,622 online windows and two start-up
-windows. The ideal tent map (`tests/logic/map_tent.par`) raised none in 15,623 online windows.
-Both maps together took 2 minutes 33 s on one core. In the logic testbench the tt map reaches
+1, and wakes it again after each failure. Neither the circuit's tt map nor the ideal tent map
+(`tests/logic/map_tent.par`) raised fail in 15,623 online windows and the start-up window. A run
+with the first coefficient file and before the model's slicer was corrected (below) raised one
+failure on the tt map, by the period check of an online window. Both maps together
+take about 2.5 minutes on one core. In the logic testbench the tt map reaches
 ready 72 rising edges after enable and keeps fail low for the 16 windows that follow.
 
 A map that locks into a short cycle within its first few decisions can pass the start-up test,
