@@ -36,6 +36,7 @@ module alfin_map (
 
     // state: each hold's held y, x and the value that the tracking hold started from
     real hold_a, hold_b, x, y, y_start;
+    logic tracking_a;
 
     // cell curve
     function automatic real curve(input real v);
@@ -162,31 +163,24 @@ module alfin_map (
         end
 
     // a hold stacks onto x as its select closes; the other starts tracking from its own value
-    always @(posedge sel_a)
+    always @(posedge sel_a or posedge sel_b)
         if (wake) begin
-            x = stack(hold_a, x) + hold_noise();
-            y_start = hold_b;
-        end
-
-    always @(posedge sel_b)
-        if (wake) begin
-            x = stack(hold_b, x) + hold_noise();
-            y_start = hold_a;
+            x = stack(sel_a ? hold_a : hold_b, x) + hold_noise();
+            y_start = sel_a ? hold_b : hold_a;
         end
 
     // the tracking hold samples y as its switch opens
-    always @(negedge trk_a)
-        if (wake) begin
-            y = track(x, y_start);
-            x = x + coupling * (y - y_start);
-            hold_a = y;
-        end
+    always @(posedge trk_a or posedge trk_b)
+        tracking_a = trk_a;
 
-    always @(negedge trk_b)
+    always @(negedge trk_a or negedge trk_b)
         if (wake) begin
             y = track(x, y_start);
             x = x + coupling * (y - y_start);
-            hold_b = y;
+            if (tracking_a)
+                hold_a = y;
+            else
+                hold_b = y;
         end
 
     // slicer, a nanosecond after its clock: the tracking hold samples y on the same edge, and
