@@ -41,6 +41,8 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 | bias ladder | `circuits/vc_ladder.sp` | `vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss` |
 | analog top | `circuits/alfin_chaos.sp` | `vdda dvdd vss enable clk t0 t1 t2 t3 enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk q` |
 | logic | `rtl/alfin_logic.sv`, `rtl/alfin_cosim.sv` | see the logic's port list |
+| map model | `model/alfin_map.sv` (real numbers, coefficients from the `model` bench) | `wake preset trk_a trk_b sel_a sel_b lclk q` |
+| logic flow | `flow/` (stock OpenROAD flow, sky130hd) | |
 
 ## Results
 
@@ -71,15 +73,19 @@ design notes give each attempt.
 | settling of y (project row) | at most 5 mV | 0.1 to 3.5 mV, 18.4 mV at ss_cold 0 C 0.55 V | extracted core | same 12 points |
 | core map slope (`chaos_core`) | at least 1.5 | met at all 12 points; DRC and LVS clean | extracted core | 3 corners, 4 points |
 | crossings, outside CI | every row | offset and sleep met at all 8; map entropy missed at all 8; whole circuit takes 128 bits at 3 of 8 | extracted core | `make crossings`, `doc/crossings.md` |
-| logic testbench and reset test | no failure, no unknown | 27 cases, 0 failures, 0 unknown | RTL | Icarus |
+| model against the extracted loop map | at most 10 mV RMS over 33 points | 5.27, 4.18 and 7.31 mV | model and extracted core | tt, ss_cold, ff_hot |
+| model's bits, 10^6 (stretch rows) | MCV at least 0.9 bit, lag-1 at most 0.05 | MCV 0.71 to 0.99 bit, lag-1 -0.64 to -1.00, Markov 0.01 to 0.33 bit | model | tt, ss_cold, ff_hot, not met |
+| logic testbench and reset test | no failure, no unknown | 45 cases (27 on bit sequences, 18 around the map model), 0 failures, 0 unknown | RTL and model | Icarus |
+| logic through the stock flow | no routing violation, no negative slack | 0 violations; setup 49.3 and 49.7 ns, hold 0.73 and 0.23 ns | routed sky130hd | slow and fast Liberty, 5% derate |
 
 The bits meet the rows at tt but mostly alternate, so they carry far less than one bit each.
 The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its
 rising branch barely expands; a scratch evaluation on the measured curves finds that a gain of
 about 1.75 would serve the present cell, and the design notes give the cause, eight attempts and
-the next step. The model, the logic flow and the model's fault are not built yet. The
-datasheet, `doc/datasheet.md`, gives every row at every corner, and its model and health-test
-figures are still open.
+the next step. The model of the map follows the drawn core within 4 to 8 mV RMS, and its bits
+give 0.01 to 0.33 bit in the Markov estimate, so the health test is held at its floor of H = 0.5
+(repetition count 41, adaptive proportion 61; `tools/cutoffs.tcl`). The datasheet,
+`doc/datasheet.md`, gives every row at every corner, the health test and the model.
 
 ## Use
 

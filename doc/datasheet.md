@@ -379,7 +379,9 @@ runs on every bit, and the adaptive-proportion and period tests on consecutive 6
 | fails of the tt model over 10^6 tested decisions (`make false-alarms`) | none in 15,623 online windows |
 
 The whole-circuit figures of the reference run were taken with the earlier cutoffs of H = 0.8
-(repetition count 26, adaptive proportion 55), which the map does not support. A map that locks
+(repetition count 26, adaptive proportion 55). The whole bench was run again on this revision
+with the restated cutoffs (`signoff sim signoff/alfin_chaos.toml whole`) and gave the same
+figures at every corner and mismatch sample, the same failures among them. A map that locks
 into a short cycle within the first few decisions of the start-up window can still pass it,
 because the period check asks for the period over the whole window: the ideal tent map with its
 lift moved to 0.45 V opens with two decisions before a 1010 lock, raises ready, and fails on the
