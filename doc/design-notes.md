@@ -226,8 +226,8 @@ figures equal the map bench's at the same point.
 The slicer took `q <= #1 (y > vref)` on the rising edge of `lclk`, the same edge on which the
 tracking hold samples y, and an intra-assignment delay evaluates its right-hand side at once, so
 every decision read the y of the clock before (every one of 2000 in the model bench's driver,
-found when the logic testbench was put around the model). The slicer now waits a nanosecond before it reads y. The
-entropy estimates, taken on counts, barely move with a one-step shift.
+found when the logic testbench was put around the model). The slicer now waits a nanosecond
+before it reads y. The entropy estimates, taken on counts, barely move with a one-step shift.
 
 ### A circuit slip for the model
 
