@@ -81,7 +81,7 @@ design notes give each attempt.
 The bits meet the rows at tt but mostly alternate, so they carry far less than one bit each.
 The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its
 rising branch barely expands; a scratch evaluation on the measured curves finds that a gain of
-about 1.75 would serve the present cell, and the design notes give the cause, eight attempts and
+about 1.75 would serve the present cell, and the design notes give the cause, nine attempts and
 the next step. The model of the map follows the drawn core within 4 to 8 mV RMS, and its bits
 give 0.01 to 0.33 bit in the Markov estimate, so the health test is held at its floor of H = 0.5
 (repetition count 41, adaptive proportion 61; `tools/cutoffs.tcl`). The datasheet,

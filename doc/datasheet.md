@@ -14,7 +14,7 @@ bit at the corners' own points, and its bits mostly alternate (lag-1 autocorrela
 -1.0). The 0.49 to 0.50 bit at the three points at 0 C and 0.65 V comes from a cycle of period
 3 that the hold noise dithers. The loop's gain on y is about 1.25 on the drawn core, where the
 map needs about 1.75, and the design notes (section Missed limits and rows) give the cause,
-eight attempts and the next step. The whole circuit meets its rows at tt but not at ss_cold,
+nine attempts and the next step. The whole circuit meets its rows at tt but not at ss_cold,
 ff_hot or over mismatch. The model of the map follows the drawn core within 4 to 8 mV and gives
 bits of 0.01 to 0.33 bit in the Markov estimate, so the health test runs at its floor of
 H = 0.5. Each open row is listed under Not met.
@@ -516,7 +516,7 @@ Methodology for CMOS Logic and Analog Circuit Design with 500 mV Supply Voltage"
 These stand in `signoff/pending`, which CI prints. Each follows from the map of the drawn core
 unless the line says otherwise.
 
-| item | state in the reference run |
+| item | state |
 |---|---|
 | `ready_time`, `fail_low`, `no_early_bits`, `ones_fraction`, `short_cycles` | met at tt; no value at ss_cold, where fail rises after 64 bits from the seed 0 V, and at ff_hot, where ready never rises from the seed 0.45 V |
 | `function_mismatch_ones`, `function_mismatch_cycles` | 6 of 8 samples give 0.375 to 0.453 with no short cycle; sample 3 raises fail after 64 bits and sample 5 never reaches ready |
@@ -524,8 +524,10 @@ unless the line says otherwise.
 | `map_no_short_period` | cycles of period 3 at 0 C 0.65 V on every corner and of period 8 at ff_hot 70 C 0.55 V |
 | `map_entropy` | 0.01 to 0.50 bit, the 0.50 from a cycle of period 3 dithered by the hold noise |
 | `map_settle` | 18.4 mV at ss_cold 0 C 0.55 V, where the pull-up alone charges the tracking hold from the top of the range |
-| `model_rms`, model, model against the extracted core | the real-number model, its fit and its bench are not built |
-| `flow_drc`, `flow_setup`, `flow_hold`, flow | the OpenROAD flow script of the logic is not built |
-| logic bench on the model | the logic testbench drives the logic from its own sequences until the model exists |
-| circuit fault on the model | the planted circuit fault that must move a figure of the model waits for the model |
+| health test entropy | the model's bits give 0.010 to 0.328 bit in the Markov estimate against the 0.5 that the cutoffs assume, so H is held at its floor |
+| stretch rows `min_entropy`, `lag1_autocorrelation` | printed and gating nothing; the model's lag-1 is -0.64 to -1.00 at the three corners |
 | crossings | map entropy missed at all eight crossings, and the whole circuit takes its 128 bits at three of them |
+
+A map that locks within the first decisions of the start-up window can pass it, as the logic
+testbench shows with a locked tent map (section Health test). The start-up test is built as
+specified, and the weakness stands in `signoff/pending` (`startup_lock`).

@@ -160,6 +160,17 @@ cycle search finds it, so `map_no_short_period` rejects it. The attempts:
    cycles of period 3 and 5 at tt, and y missed its DC value by 6.5 mV at tt 0 C and 17.0 mV at
    ss_cold. Not adopted.
 
+9. A mirror pull-up in place of the follower, as a scratch DC look on the schematic at tt,
+   27 C, 0.60 V, code 11 (an nfet input with its own degeneration, and a pfet_01v8_lvt mirror
+   into y), so that the rising slope would be a transconductance times the load, as the cliff's
+   is. With an lvt input the mirror turns on with M2 and cancels the cliff (y falls only 64 to
+   170 mV over the sweep). With an nfet_01v8 input (2/0.35, 20 kohm) it turns on about 0.2 V
+   later but, against the limiter at ten times M3, only holds y near 0.43 V for 0.1 V of x
+   before M2 takes it down to 0.26 V; with the limiter at one to four times M3 the cliff falls
+   only 30 to 150 mV. The cliff's depth is the load times the limiter's current less M3's, so a
+   rising branch as deep needs a branch current comparable to the limiter's, on top of the
+   2.6 uW that the cell draws against the 3 uW budget. Not pursued.
+
 A loop gain of one, the plan's fallback, would take the rising branch below one and is worse. Two
 stacked units whose top meets M1's and M2's gates reach about 1.6 at the present unit size
 (attempt 7), and larger units give the gain back in the cliff and the settling (attempt 8). The next
