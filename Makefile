@@ -11,10 +11,6 @@ LOGIC := rtl/alfin_logic.sv rtl/alfin_cosim.sv
 CORNERS := tt ss_cold ff_hot
 # parallel simulations for the long sweeps; empty leaves signoff's own default
 JOBS ?=
-# signoff shares its jobs among a configuration's faults, so with one job a core the twelve map
-# runs of a circuit fault go two at a time while the other cores idle; half as many jobs again
-# as cores lets them go four at a time, and the benches before them stay bound by the cores
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 .PHONY: all build layout test tools-test logic-test false-alarms flow signoff demo sweep-trim crossings plots tools clean
 
@@ -67,7 +63,7 @@ signoff: build
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "== $(SIGNOFF) run $$config started"; \
-	    { $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
+	    { $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
 	      echo $$? > build/$$(basename $$config .toml).signoff.code; } & \
 	    pids="$$pids $$!"; \
 	done; \

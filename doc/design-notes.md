@@ -250,7 +250,11 @@ the coupling from 0.045 to 0.057 and the settling residual tenfold), but none mo
 4.9 to 5.5 mV, because the model is fitted to each corner's own curve and follows a changed
 circuit. The replica slip also starves M3 and the limiter, and the map bench catches it:
 `map_slope` falls to 1.15 at ss_cold 0 C 0.55 V, and `map_settle` reaches 22 mV at tt 0 C
-0.55 V. It is the planted fault `replica_resistor_decade_long`, aimed at `map_slope`.
+0.55 V. It is the planted fault `replica_resistor_decade_long`, aimed at `core_map_slope` of the
+drawn core's configuration, which runs the same map deck on the same netlists at the same 12
+points. Aimed at `map_slope` in the whole IP's configuration, it ran after the whole-circuit runs,
+two map runs at a time, and took `.ci/run` to 31 minutes 43 s; the drawn core's configuration
+runs it beside them.
 
 ## Logic flow
 
