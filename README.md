@@ -46,9 +46,9 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone on 2026-12-25 (SIGNOFF OPEN for
-alfin_chaos, SIGNOFF PASS for chaos_core, about 23 minutes on 8 cores), except the crossings row,
-which names its own run. The map, whole-circuit and sleep rows run on the core extracted from
+Every figure below comes from `.ci/run` on a clean clone of revision 581f4a1 on 2026-12-26
+(SIGNOFF OPEN for alfin_chaos, SIGNOFF PASS for chaos_core, 26 minutes 20 s on 8 cores), except
+the crossings row, which names its own run. The map, whole-circuit and sleep rows run on the core extracted from
 its layout, with the ladder and the latch as schematics; the offset row runs on the latch's
 schematic. Rows that are not met are listed with their reasons in `signoff/pending`, and the
 design notes give each attempt.
@@ -76,7 +76,7 @@ design notes give each attempt.
 | model against the extracted loop map | at most 10 mV RMS over 33 points | 5.27, 4.18 and 7.31 mV | model and extracted core | tt, ss_cold, ff_hot |
 | model's bits, 10^6 (stretch rows) | MCV at least 0.9 bit, lag-1 at most 0.05 | MCV 0.71 to 0.99 bit, lag-1 -0.64 to -1.00, Markov 0.01 to 0.33 bit | model | tt, ss_cold, ff_hot, not met |
 | logic testbench and reset test | no failure, no unknown | 45 cases (27 on bit sequences, 18 around the map model), 0 failures, 0 unknown | RTL and model | Icarus |
-| logic through the stock flow | no routing violation, no negative slack | 0 violations; setup 49.3 and 49.7 ns, hold 0.73 and 0.23 ns | routed sky130hd | slow and fast Liberty, 5% derate |
+| logic through the stock flow | no routing violation, no negative slack | 0 violations; setup 49.70 and 49.87 ns, hold 0.713 and 0.219 ns | routed sky130hd | slow and fast Liberty, 5% derate |
 
 The bits meet the rows at tt but mostly alternate, so they carry far less than one bit each.
 The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its

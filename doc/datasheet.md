@@ -25,7 +25,10 @@ below. It ended SIGNOFF OPEN for `alfin_chaos` (9 of 24 rows met) and SIGNOFF PA
 `chaos_core`, and its `make test` took 1365 s on 8 cores. In that run the drawn core (the map
 cell and both holds) is simulated from its extracted netlist in every bench that contains it,
 and the bias ladder and the latch from their schematics. ngspice devices are silent in
-transient, so every noise figure is an estimate from `.noise` and is labelled as such.
+transient, so every noise figure is an estimate from `.noise` and is labelled as such. The
+`.ci/run` of revision 581f4a1 on a clean clone with an empty HOME, called the CI run below, gave
+the same figure as the reference run for every row that both judged, and adds the model, flow
+and logic rows.
 
 ## Blocks
 
@@ -202,36 +205,41 @@ Each point's figures are in the first table under Map.
 
 | row | limit | corner | figure | result | netlist | run |
 |---|---|---|---|---|---|---|
-| model curve against the extracted sweep (`model_rms`) | at most 10 mV RMS over 33 points | tt | 5.27 mV | met | model and extracted core | model runs |
-| | | ss_cold | 4.18 mV | met | model and extracted core | model runs |
-| | | ff_hot | 7.31 mV | met | model and extracted core | model runs |
-| most-common-value min-entropy, 10^6 bits (`min_entropy`, stretch) | at least 0.9 bit per bit | tt | 0.787 bit | not met | model | model runs |
-| | | ss_cold | 0.710 bit | not met | model | model runs |
-| | | ff_hot | 0.994 bit | met, but the bits alternate | model | model runs |
-| lag-1 autocorrelation magnitude, 10^6 bits (`lag1_autocorrelation`, stretch) | at most 0.05 | tt | 0.729 | not met | model | model runs |
-| | | ss_cold | 0.639 | not met | model | model runs |
-| | | ff_hot | 0.997 | not met | model | model runs |
+| model curve against the extracted sweep (`model_rms`) | at most 10 mV RMS over 33 points | tt | 5.27 mV | met | model and extracted core | model runs, CI run |
+| | | ss_cold | 4.18 mV | met | model and extracted core | model runs, CI run |
+| | | ff_hot | 7.31 mV | met | model and extracted core | model runs, CI run |
+| most-common-value min-entropy, 10^6 bits (`min_entropy`, stretch) | at least 0.9 bit per bit | tt | 0.787 bit | not met | model | model runs, CI run |
+| | | ss_cold | 0.710 bit | not met | model | model runs, CI run |
+| | | ff_hot | 0.994 bit | met, but the bits alternate | model | model runs, CI run |
+| lag-1 autocorrelation magnitude, 10^6 bits (`lag1_autocorrelation`, stretch) | at most 0.05 | tt | 0.729 | not met | model | model runs, CI run |
+| | | ss_cold | 0.639 | not met | model | model runs, CI run |
+| | | ff_hot | 0.997 | not met | model | model runs, CI run |
 
 The model runs are `signoff sim signoff/alfin_chaos.toml model --corner C` at each corner on
-this revision, with the core extracted from its layout (section Model). Stretch rows are printed
+this revision, with the core extracted from its layout (section Model); the CI run gave the same
+figures. Stretch rows are printed
 and gate nothing.
 
 ### Logic
 
 | row | limit | figure | result | netlist | run |
 |---|---|---|---|---|---|
-| logic testbench (`logic_bench`) | no failed check | 0 failures in 27 cases | met | RTL, Icarus | reference |
-| reset test (`logic_reset`) | no unknown output | 0 unknown outputs | met | RTL, Icarus | reference |
-| routing violations, stock flow (`flow_drc`) | none | 0 | met | routed sky130hd netlist | flow run |
-| worst setup slack, 5% derate (`flow_setup`) | at least 0 ns | 49.27 ns slow (ss, 100 C, 1.60 V), 49.71 ns fast (ff, -40 C, 1.95 V) | met | routed sky130hd netlist | flow run |
-| worst hold slack, 5% derate (`flow_hold`) | at least 0 ns | 0.731 ns slow, 0.226 ns fast | met | routed sky130hd netlist | flow run |
+| logic testbench (`logic_bench`) | no failed check | 0 failures in 45 cases | met | RTL and model, Icarus | CI run |
+| reset test (`logic_reset`) | no unknown output | 0 unknown outputs | met | RTL, Icarus | CI run |
+| routing violations, stock flow (`flow_drc`) | none | 0 | met | routed sky130hd netlist | CI run |
+| worst setup slack, 5% derate (`flow_setup`) | at least 0 ns | 49.70 ns slow (ss, 100 C, 1.60 V), 49.87 ns fast (ff, -40 C, 1.95 V) | met | routed sky130hd netlist | CI run |
+| worst hold slack, 5% derate (`flow_hold`) | at least 0 ns | 0.713 ns slow, 0.219 ns fast | met | routed sky130hd netlist | CI run |
 
-The flow run is `make flow` on this revision: the stock OpenROAD flow on sky130hd, 371 cells
-with fillers and taps in 3113 um^2 at 40% utilisation, in about 90 s. The worst setup slack is
-set by the 50 ns bound given to the asynchronous `enable`; register to register has about 245 ns.
+In the CI run (26 minutes 20 s on 8 cores) the `flow` bench runs the stock OpenROAD flow on sky130hd: 371 cells with
+fillers and taps in 3113 um^2 at 40% utilisation, in about 90 s. The worst setup slack is set by
+the 50 ns bound given to the asynchronous `enable`; register to register has about 245 ns. A
+`make flow` by hand on the same revision gave 49.27 and 49.71 ns of setup slack and 0.731 and
+0.226 ns of hold slack; the two runs differ in their environment and load, and the cause of the
+difference was not looked into.
 
-The logic testbench drives the logic from its own bit sequences. Driving it from the model waits
-for the model.
+The logic testbench runs 27 cases on bit sequences of its own and 18 around the map model (an
+ideal tent map, the circuit's tt map, a locked map, a map below vref and q tied either way), each
+map in its own simulation, with no failure and no unknown output in the CI run.
 
 ### Drawn core
 

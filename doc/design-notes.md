@@ -260,9 +260,11 @@ runs it beside them.
 
 `flow/flow.tcl` takes `alfin_logic` through the stock OpenROAD flow on sky130hd with the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate in the SDC. The
-run of this revision (`make flow`, about 90 s) routes 371 cells with no violation, with setup
-slack of 49.3 ns slow and 49.7 ns fast, set by the 50 ns bound on the asynchronous `enable`, and
-hold slack of 0.73 ns slow and 0.23 ns fast, on the wake synchroniser.
+flow bench of this revision's `.ci/run` (about 90 s) routes 371 cells with no violation, with
+setup slack of 49.70 ns slow and 49.87 ns fast, set by the 50 ns bound on the asynchronous
+`enable`, and hold slack of 0.713 ns slow and 0.219 ns fast, on the wake synchroniser. `make flow`
+by hand on the same revision gave 49.27 and 49.71 ns and 0.731 and 0.226 ns; the flow is not
+repeatable to the picosecond between those two environments, and the cause was not looked into.
 
 ## Recorded figures
 
@@ -359,6 +361,17 @@ and 53 s of faults, chaos_core 427 s and 463 s side by side), against the aim of
 and ended SIGNOFF OPEN for alfin_chaos and SIGNOFF PASS for chaos_core. With the mapdc deck's
 two periods for the largest steps added, `.ci/run` on a clean clone with an empty HOME took 22
 minutes 38 s (make test 1358 s), with the same verdicts.
+
+The model and flow benches and the ladder's replica fault took it to 31 minutes 43 s (make test
+1903 s). Signoff runs the whole-circuit runs first and shares a configuration's jobs among its
+faults, so the replica fault's 12 map runs, aimed at `map_slope` in the whole IP's configuration,
+ran two at a time after the whole-circuit runs (408 s of faults), and the model bench waited
+behind them too. Giving signoff half as many jobs again as cores brought the faults to 222 s but
+slowed the benches by the same amount (30 minutes 38 s). The fault now runs in the drawn core's
+configuration, aimed at `core_map_slope`, beside the whole-circuit runs, and `.ci/run` of revision
+581f4a1 on a clean clone with an empty HOME took 26 minutes 20 s (make test 1581 s; alfin_chaos
+1500 s of benches and 48 s of faults, chaos_core 402 s and 664 s side by side), SIGNOFF OPEN for
+alfin_chaos and SIGNOFF PASS for chaos_core.
 
 ## Earlier failures of the first cut
 
