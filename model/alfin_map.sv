@@ -55,13 +55,14 @@ module alfin_map (
         return gain * held + share * x_old + lift + curvature * (held - y_mid) ** 2;
     endfunction
 
-    // one tracking window: y settles towards g(x) while x moves with it through the coupling,
-    // solved by fixed-point iteration since k is a few percent; x ends at
-    // x_begin + k (y_end - start)
+    // the held y after one window of first-order settling from start, at the x that ends it
     function automatic real settle(input real x_end, input real start);
         return curve(x_end) + residual * (start - curve(x_end)) + pedestal;
     endfunction
 
+    // one tracking window: y settles towards g(x) while x moves with it through the coupling,
+    // solved by fixed-point iteration since k is a few percent; x ends at
+    // x_begin + k (y_end - start)
     function automatic real track(input real x_begin, input real start);
         real y_end;
         y_end = start;
