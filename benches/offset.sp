@@ -7,11 +7,12 @@ alfin-chaos latch offset
 .csparam t_top={t_top}
 .csparam vref={vref}
 
-* supply and clock
+* supply and sampling clock
+* the hold's drivers let go of the inputs (sample low) for half of every clock
 vdvdd dvdd_source 0 {dvdd}
 rdvdd dvdd_source dvdd 2
-vclk clk_source 0 pulse(0 {dvdd} {period/2} 2n 2n {period/2-2n} {period})
-rclk clk_source clk 500
+vsample sample_source 0 pulse({dvdd} 0 {period/2} 2n 2n {period/2-2n} {period})
+rsample sample_source sample 500
 
 * map output
 vramp drive 0 pwl(0 {vref-span} {t_low} {vref-span} {t_top} {vref+span} {t_high} {vref-span} {t_stop} {vref-span})
@@ -23,7 +24,7 @@ vtap tap_source 0 {vref}
 xrtap tap_source inn 0 sky130_fd_pr__res_high_po w=0.35 l=490
 xctap inn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
-xdut inp inn clk q qb dvdd 0 latch
+xdut inp inn sample q qb dvdd 0 latch
 
 * logic input
 xcq q 0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
@@ -35,7 +36,7 @@ aq [q qb] [bit bitb] tologic
 
 .control
 set num_threads=1
-save v(drive) v(tap_source) v(q) v(clk) v(xdut.rst) i(vdvdd)
+save v(drive) v(tap_source) v(q) v(sample) v(xdut.rst) i(vdvdd)
 run
 
 * switching points
@@ -60,7 +61,7 @@ print offset_mv hysteresis_mv
 
 * firing delay and supply current
 let fire_s = -1
-meas tran fire_s trig v(clk) val=$&half rise=5 targ v(xdut.rst) val=$&half fall=5
+meas tran fire_s trig v(sample) val=$&half fall=5 targ v(xdut.rst) val=$&half fall=5
 if fire_s lt 0
   echo "error: the latch never fired on the fifth clock"
   quit 1

@@ -1,22 +1,24 @@
-.subckt latch inp inn clk q qb dvdd vss
+.subckt latch inp inn sample q qb dvdd vss
 
 * clock buffer
-* two long-channel inverters set the 2 to 5 ns from clk to the tail, 2.8 ns at tt
-xd1p delay1 clk dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xd1n delay1 clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* the tail fires 2 to 5 ns after sample falls, once the inputs are held: two long-channel
+* inverters set the delay, 2.8 ns at tt
+xd1p delay1 sample dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xd1n delay1 sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xd2p delay2 delay1 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xd2n delay2 delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xd3p rst delay2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xd3n rst delay2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xd3p delay3 delay2 dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xd3n delay3 delay2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xd4p rst delay3 dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xd4n rst delay3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * input sampling
-* both inputs are held on equal caps from one inverter after clk rises, before the tail
-* turns on, so the kickback is common mode and never reaches y, whose node is only
-* 40 fF once the holds let go of it
-xsamplep inp delay1 samplep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xsamplen inn delay1 samplen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcsamplep samplep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcsamplen samplen vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* both inputs are held on equal caps while sample is low, so the kickback is common mode and
+* never reaches y. 25 fF, since they load y for half of every track
+xsamplep inp sample samplep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xsamplen inn sample samplen vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcsamplep samplep vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcsamplen samplen vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 * tail and input pair
 * 5/1 um pfet_01v8 inputs, 5 um^2 a device, for about 6 mV of offset sigma
