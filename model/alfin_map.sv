@@ -36,7 +36,6 @@ module alfin_map (
 
     // state: each hold's held y, x and the value that the tracking hold started from
     real hold_a, hold_b, x, y, y_start;
-    logic tracking_a;
 
     // cell curve
     function automatic real curve(input real v);
@@ -156,36 +155,57 @@ module alfin_map (
         q = 1'b0;
     end
 
-    // preset: both holds track vstart
-    always @(preset or wake)
-        if (preset && wake) begin
-            hold_a = vstart;
-            hold_b = vstart;
-        end
+    // switches
+    // The logic moves every switch on one falling edge, and the holds' interlocks order them:
+    // the destination stops tracking, the latch samples, the destination stacks onto x, and
+    // the old source starts to track from its own value. The model waits 10 ps for all of
+    // them to arrive and then takes the steps in that order.
+    logic last_trk_a, last_trk_b, last_sel_a, last_sel_b;
 
-    // a hold stacks onto x as its select closes; the other starts tracking from its own value
-    always @(posedge sel_a or posedge sel_b)
+    initial begin
+        last_trk_a = 1'b0;
+        last_trk_b = 1'b0;
+        last_sel_a = 1'b0;
+        last_sel_b = 1'b0;
+    end
+
+    always @(preset or wake or trk_a or trk_b or sel_a or sel_b) begin
+        #0.01;
         if (wake) begin
-            x = stack(sel_a ? hold_a : hold_b, x) + hold_noise();
-            y_start = sel_a ? hold_b : hold_a;
+            if (preset) begin
+                hold_a = vstart;
+                hold_b = vstart;
+            end
+
+            // destination samples
+            if (last_trk_a && !trk_a || last_trk_b && !trk_b) begin
+                y = track(x, y_start);
+                x = x + coupling * (y - y_start);
+                if (last_trk_a && !trk_a)
+                    hold_a = y;
+                else
+                    hold_b = y;
+            end
+
+            // new source stacks onto x
+            if (!last_sel_a && sel_a)
+                x = stack(hold_a, x) + hold_noise();
+            else if (!last_sel_b && sel_b)
+                x = stack(hold_b, x) + hold_noise();
+
+            // old source tracks from its own value
+            if (!last_trk_a && trk_a)
+                y_start = hold_a;
+            else if (!last_trk_b && trk_b)
+                y_start = hold_b;
         end
+        last_trk_a = trk_a;
+        last_trk_b = trk_b;
+        last_sel_a = sel_a;
+        last_sel_b = sel_b;
+    end
 
-    // the tracking hold samples y as its switch opens
-    always @(posedge trk_a or posedge trk_b)
-        tracking_a = trk_a;
-
-    always @(negedge trk_a or negedge trk_b)
-        if (wake) begin
-            y = track(x, y_start);
-            x = x + coupling * (y - y_start);
-            if (tracking_a)
-                hold_a = y;
-            else
-                hold_b = y;
-        end
-
-    // slicer, a nanosecond after its clock: the tracking hold samples y on the same edge, and
-    // an intra-assignment delay would read y before that
+    // slicer, a nanosecond after its clock, on the value that the destination has just held
     always @(posedge lclk) begin
         #1;
         q <= wake && (y - vref - slicer_offset > 0.0);

@@ -14,11 +14,12 @@ module alfin_map_run;
     logic running = 1'b0;
     wire q;
 
-    wire sel_a = !clk && running && !source_b;
-    wire sel_b = !clk && running && source_b;
-    wire trk_a = !clk && running && source_b;
-    wire trk_b = !clk && running && !source_b;
-    wire lclk = clk && wake;
+    // roles swap on the falling edge, hold A first
+    wire sel_a = running && !source_b;
+    wire sel_b = running && source_b;
+    wire trk_a = running && source_b;
+    wire trk_b = running && !source_b;
+    wire lclk = wake && !clk;
 
     alfin_map map (
         .wake(wake), .preset(preset), .trk_a(trk_a), .trk_b(trk_b), .sel_a(sel_a),
@@ -27,8 +28,9 @@ module alfin_map_run;
 
     always #250 clk = !clk;
 
-    always @(posedge clk)
-        source_b <= running && !source_b;
+    always @(negedge clk)
+        if (running)
+            source_b <= !source_b;
 
     string points_path, curve_path, bits_path;
     integer iterations;
@@ -80,18 +82,20 @@ module alfin_map_run;
             $display("alfin_map_run: error: cannot open %s", bits_path);
             $finish(1);
         end
-        @(negedge clk);
-        wake = 1'b1;
-        preset = 1'b1;
-        repeat (4) @(negedge clk);
-        preset = 1'b0;
         @(posedge clk);
-        running = 1'b1;
+        wake = 1'b1;
+        @(negedge clk);
+        preset <= 1'b1;
+        repeat (4) @(negedge clk);
+        preset <= 1'b0;
+        running <= 1'b1;
 
-        // one decision a clock, read on the falling edge as the logic reads it
+        // one decision a clock, sampled on the falling edge and read on the rising edge as the
+        // logic reads it, from the end of hold B's first track
+        @(negedge clk);
         count = 0;
         while (count < iterations) begin
-            @(negedge clk);
+            @(posedge clk);
             $fwrite(bits, "%b", q);
             count++;
             if (count % 64 == 0 || count == iterations)

@@ -5,7 +5,8 @@
 // from its top bit down, so both brackets list the signals in this order:
 //   inputs   [2:0]  clk enable q
 //   outputs  [11:0] wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk bit ready fail
-// bit, ready, fail and preset change on the rising edge of clk, lift_a and lift_b on the falling edge
+// wake, bit, ready and fail change on the rising edge of clk; trk, sel, lift and preset on the
+// falling edge; lclk is wake with clk low
 module alfin_cosim (
     input  wire [2:0]  inputs,
     output wire [11:0] outputs

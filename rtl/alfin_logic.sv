@@ -36,15 +36,14 @@ module alfin_logic (
     localparam int CRITBINOM = 60;
     localparam int APT_CUTOFF = 1 + CRITBINOM;
 
-    // RCT and APT both pass a 1010 lock, so every window is also checked for a
-    // period up to 8; a fair source repeats with period p over 64 bits with
-    // probability 2^-(64 - p), under 2^-55 for all eight together
-    localparam int MAX_PERIOD = 8;
+    // RCT and APT both pass a 1010 lock, so each lag up to 8 keeps a repetition count of
+    // its own on b[n] == b[n - lag], with the RCT's cutoff
+    localparam int MAX_LAG = 8;
 
     // footers, ladder and vc; both holds track vstart
     localparam int SETTLE_CLOCKS = 4;
 
-    localparam int AGE_WIDTH = $clog2(SETTLE_CLOCKS + 2);
+    localparam int AGE_WIDTH = $clog2(SETTLE_CLOCKS + 1);
     localparam int RUN_WIDTH = $clog2(RCT_CUTOFF + 1);
     localparam int COUNT_WIDTH = $clog2(WINDOW + 1);
     localparam int POSITION_WIDTH = $clog2(WINDOW);
@@ -64,68 +63,74 @@ module alfin_logic (
 
     assign wake = awake;
 
-    // settle
-    // preset is a flop rather than a decode of age, so that it cannot glitch; it rises with
-    // wake and falls on the edge that raises settled
+    // sequencer
+    // Every switch output is a flop of its own on the falling edge, so all of them move
+    // together and the order inside the edge is left to the interlocks of the holds. The
+    // flops hold while asleep, so enable rising near an edge cannot move them.
     logic [AGE_WIDTH-1:0] age;
-    logic settled;
-
-    always_ff @(posedge clk or negedge enable)
-        if (!enable)
-            age <= '0;
-        else if (awake && age != AGE_WIDTH'(SETTLE_CLOCKS + 1))
-            age <= age + 1'b1;
-
-    assign settled = awake && age >= AGE_WIDTH'(SETTLE_CLOCKS);
-
-    always_ff @(posedge clk or negedge enable)
-        if (!enable)
-            preset <= 1'b0;
-        else
-            preset <= enable_meta && !(awake && age >= AGE_WIDTH'(SETTLE_CLOCKS - 1));
-
-    // ping-pong roles
-    // source_b is set while hold B drives x, so hold A tracks y and is the first source
-    // after settle. It is cleared on clk rather than by enable: an asynchronous clear
-    // racing awake low could pulse the other hold's switches when enable falls while clk
-    // is low.
+    logic started;
+    logic running;
     logic source_b;
+    logic sampled_running;
+    logic running_next;
+    logic source_b_next;
 
-    always_ff @(posedge clk)
-        source_b <= settled && !source_b;
+    assign running_next = age == AGE_WIDTH'(SETTLE_CLOCKS);
+    assign source_b_next = running && !source_b;
 
-    // source_b and settled only change while clk is high, when every switch is already open
-    assign sel_a = !clk && settled && !source_b;
-    assign sel_b = !clk && settled && source_b;
-    assign trk_a = !clk && settled && source_b;
-    assign trk_b = !clk && settled && !source_b;
-    assign lclk = clk && awake;
-
-    // bottom plates move as the switches close
     always_ff @(negedge clk or negedge enable)
         if (!enable) begin
+            age <= '0;
+            started <= 1'b0;
+            preset <= 1'b0;
+            running <= 1'b0;
+            source_b <= 1'b0;
+            sampled_running <= 1'b0;
+            trk_a <= 1'b0;
+            trk_b <= 1'b0;
+            sel_a <= 1'b0;
+            sel_b <= 1'b0;
             lift_a <= 1'b0;
             lift_b <= 1'b0;
-        end else begin
-            lift_a <= settled && !source_b;
-            lift_b <= settled && source_b;
+        end else if (awake) begin
+            if (!running_next)
+                age <= age + 1'b1;
+            started <= 1'b1;
+            preset <= !running_next;
+            running <= running_next;
+            source_b <= source_b_next;
+            sampled_running <= running;
+            trk_a <= running_next && source_b_next;
+            trk_b <= running_next && !source_b_next;
+            sel_a <= running_next && !source_b_next;
+            sel_b <= running_next && source_b_next;
+            lift_a <= running_next && !source_b_next;
+            lift_b <= running_next && source_b_next;
         end
 
-    // latch decision, valid from shortly after the rising edge until the falling edge
+    // started only rises on a falling edge, after clk has gone low, so the gate cannot
+    // glitch; it equals awake && !clk
+    assign lclk = started && !clk;
+
+    // latch decision
+    // q is sampled on the falling edge and held by the latch for the whole clock. A decision
+    // is tested when the loop ran for the clock before its sample, so the first is hold B's
+    // value at the end of its first track
     logic decision;
-
-    always_ff @(negedge clk or negedge enable)
-        if (!enable)
-            decision <= 1'b0;
-        else
-            decision <= q;
-
-    // first test
-    // the first decision tested is the latch's on the edge that ends the first
-    // test clock, so it is taken on the sixth rising edge after wake
+    logic tested;
     logic take;
 
-    assign take = awake && age == AGE_WIDTH'(SETTLE_CLOCKS + 1) && !fail;
+    always_ff @(posedge clk or negedge enable)
+        if (!enable) begin
+            decision <= 1'b0;
+            tested <= 1'b0;
+        end else begin
+            if (sampled_running)
+                decision <= q;
+            tested <= sampled_running;
+        end
+
+    assign take = tested && !fail;
 
     // repetition count
     // from reset a first decision of either value starts a run of one
@@ -182,29 +187,32 @@ module alfin_logic (
             proportion_count <= proportion_next;
         end
 
-    // short periods
-    // recent[p] is the decision p samples back; broken[p] is set once the
-    // window has shown b[n + p] != b[n]
-    logic [MAX_PERIOD:1] recent;
-    logic [MAX_PERIOD:1] broken;
-    logic [MAX_PERIOD:1] broken_next;
-    logic periodic;
+    // lag repetition counts
+    // recent[lag] is the decision lag samples back, known[lag] says that it was tested, and
+    // lag_run[lag] counts the decisions in a row that equal it
+    logic [MAX_LAG:1] recent;
+    logic [MAX_LAG:1] known;
+    logic [RUN_WIDTH-1:0] lag_run [1:MAX_LAG];
+    logic [RUN_WIDTH-1:0] lag_next [1:MAX_LAG];
+    logic [MAX_LAG:1] lag_hit;
 
     always_comb
-        for (int period = 1; period <= MAX_PERIOD; period++)
-            broken_next[period] = !first && (broken[period]
-                || (position >= POSITION_WIDTH'(period) && decision != recent[period]));
-
-    // judged on the clock after the window's last decision
-    assign periodic = window_full && !(&broken);
+        for (int lag = 1; lag <= MAX_LAG; lag++) begin
+            lag_next[lag] = known[lag] && decision == recent[lag] ? lag_run[lag] + 1'b1 : '0;
+            lag_hit[lag] = lag_next[lag] >= RUN_WIDTH'(RCT_CUTOFF);
+        end
 
     always_ff @(posedge clk or negedge enable)
         if (!enable) begin
             recent <= '0;
-            broken <= '0;
+            known <= '0;
+            for (int lag = 1; lag <= MAX_LAG; lag++)
+                lag_run[lag] <= '0;
         end else if (take) begin
-            recent <= {recent[MAX_PERIOD-1:1], decision};
-            broken <= broken_next;
+            recent <= {recent[MAX_LAG-1:1], decision};
+            known <= {known[MAX_LAG-1:1], 1'b1};
+            for (int lag = 1; lag <= MAX_LAG; lag++)
+                lag_run[lag] <= lag_next[lag];
         end
 
     // verdict
@@ -212,7 +220,7 @@ module alfin_logic (
     logic fault;
     logic ready_next;
 
-    assign fault = take && (repeat_hit || proportion_hit || periodic);
+    assign fault = take && (repeat_hit || proportion_hit || |lag_hit);
     assign ready_next = take && !fault && (ready || window_full);
 
     always_ff @(posedge clk or negedge enable)

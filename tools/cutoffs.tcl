@@ -7,7 +7,7 @@ proc fail {message} {
 
 set alphaLog2 20
 set window 64
-set maxPeriod 8
+set maxLag 8
 set lowest 0.5
 set highest 0.8
 set biased 0.9
@@ -86,25 +86,8 @@ proc stretch_counts {rct} {
     return $counts
 }
 
-# the windows of every period up to maxPeriod, but the constant ones, as strings of bits
-proc periodic_windows {} {
-    set found {}
-    for {set period 2} {$period <= $::maxPeriod} {incr period} {
-        for {set pattern 0} {$pattern < (1 << $period)} {incr pattern} {
-            set bits ""
-            for {set n 0} {$n < $::window} {incr n} {
-                append bits [expr {($pattern >> ($n % $period)) & 1}]
-            }
-            if {[string first 0 $bits] >= 0 && [string first 1 $bits] >= 0} {
-                dict set found $bits 1
-            }
-        }
-    }
-    return [dict keys $found]
-}
-
 # mass of the passing windows of a source with P(1) = p1, keyed b0,r0,b1,r1
-proc window_mass {p1 rct apt periods} {
+proc window_mass {p1 rct apt} {
     set p(1) $p1
     set p(0) [expr {1.0 - $p1}]
     set counts [stretch_counts $rct]
@@ -141,34 +124,18 @@ proc window_mass {p1 rct apt periods} {
         }
     }
 
-    # the period check removes the periodic windows that the two counts let through
-    if {$periods} {
-        foreach bits [periodic_windows] {
-            set runs [lmap run [regexp -all -inline {0+|1+} $bits] {string length $run}]
-            set b0 [string index $bits 0]
-            set b1 [string index $bits end]
-            set ones [string length [string map {0 ""} $bits]]
-            set same [expr {$b0 ? $ones : $::window - $ones}]
-            if {[tcl::mathfunc::max {*}$runs] >= $rct || $same >= $apt} {
-                continue
-            }
-            set key $b0,[lindex $runs 0],$b1,[lindex $runs end]
-            dict set mass $key [expr {[dict get $mass $key]
-                    - $p(1) ** $ones * $p(0) ** ($::window - $ones)}]
-        }
-    }
     return $mass
 }
 
-# start-up and online verdicts
+# start-up and online verdicts of the RCT and APT
 # The decision taken on the edge that raises ready is checked by the repetition count on that
 # edge, so the start-up test covers it too, and it is also the first decision of the first
 # online window. Returns the probability of failing before ready and, when asked, the expected
 # number of online windows up to the one that fails, given that ready rose.
-proc verdicts {p1 rct apt periods online} {
+proc verdicts {p1 rct apt online} {
     set p(1) $p1
     set p(0) [expr {1.0 - $p1}]
-    set mass [window_mass $p1 $rct $apt $periods]
+    set mass [window_mass $p1 $rct $apt]
 
     # carried runs (v, L) as indices 0 .. 2 (rct - 1) - 1
     set states [expr {2 * ($rct - 1)}]
@@ -232,6 +199,51 @@ proc verdicts {p1 rct apt periods online} {
     return [list [expr {1.0 - $ready}] [expr {1.0 + $after / $ready}]]
 }
 
+# lag counts
+# The source at H here flips (b[n] != b[n-1]) independently with probability flip, so its
+# min-entropy is -log2(max(flip, 1 - flip)) a bit. The lag count reaches its cutoff c on
+# decision k + c - 1 when b[n] = b[n - lag] for n = k .. k + c - 1, that is when the flips
+# w = F[k-lag+1 .. k] have even parity and every later flip repeats the one lag before it. A
+# run that starts after the first decision it can start on also needs F[k-lag] != F[k].
+# Returns the probability that the count fails over a wake's start-up test (decisions
+# 0 .. window, the last taken as ready rises) and the rate of failures a decision online. The
+# first is the sum over the starts of a run, which is exact while two runs cannot fit in one
+# start-up test (lag_exact) and an upper bound otherwise.
+proc lag_exact {lag rct} {
+    return [expr {2 * $rct + 1 > $::window + 1 - $lag}]
+}
+
+proc lag_alarm {flip lag rct} {
+    set decisions [expr {$::window + 1}]
+    set first 0.0
+    set later 0.0
+    for {set pattern 0} {$pattern < (1 << $lag)} {incr pattern} {
+        set ones 0
+        set chance 1.0
+        for {set i 0} {$i < $lag} {incr i} {
+            set bit [expr {($pattern >> $i) & 1}]
+            incr ones $bit
+            set chance [expr {$chance * ($bit ? $flip : 1.0 - $flip)}]
+        }
+        if {$ones % 2} {
+            continue
+        }
+        set repeated 0
+        for {set j 0} {$j < $rct - 1} {incr j} {
+            incr repeated [expr {($pattern >> ($j % $lag)) & 1}]
+        }
+        set run [expr {$chance * $flip ** $repeated * (1.0 - $flip) ** ($rct - 1 - $repeated)}]
+        set last [expr {($pattern >> ($lag - 1)) & 1}]
+        set first [expr {$first + $run}]
+        set later [expr {$later + $run * ($last ? 1.0 - $flip : $flip)}]
+    }
+    set starts [expr {$decisions - $rct - $lag}]
+    if {$starts < 0} {
+        return [list 0.0 $later]
+    }
+    return [list [expr {$first + $starts * $later}] $later]
+}
+
 # Gaussian elimination with partial pivoting on rows of coefficients and right-hand side
 proc solve {matrix} {
     set size [llength $matrix]
@@ -286,10 +298,11 @@ set entropy [expr {min($highest, max($lowest, $estimate))}]
 set rct [rct_cutoff $entropy]
 set apt [apt_cutoff $entropy]
 set never [expr {$window + 1}]
-lassign [verdicts $biased $rct $apt 1 1] biasedFail biasedWindows
-set rctFail [verdicts $biased $rct $never 0 0]
-set aptFail [verdicts $biased $never $apt 0 0]
-set falseAlarm [verdicts [expr {2.0 ** -$entropy}] $rct $apt 1 0]
+lassign [verdicts $biased $rct $apt 1] biasedFail biasedWindows
+set rctFail [verdicts $biased $rct $never 0]
+set aptFail [verdicts $biased $never $apt 0]
+set falseAlarm [verdicts [expr {2.0 ** -$entropy}] $rct $apt 0]
+set flip [expr {2.0 ** -$entropy}]
 
 puts [format "estimate = %.6g" $estimate]
 puts [format "entropy = %.6g" $entropy]
@@ -303,3 +316,26 @@ puts [format "biased_rct_fail = %.6g" $rctFail]
 puts [format "biased_apt_fail = %.6g" $aptFail]
 puts [format "biased_online_windows = %.6g" $biasedWindows]
 puts [format "ideal_false_alarm = %.6g" $falseAlarm]
+
+# each lag count on a source at H that mostly flips and on one that mostly stays; a lock
+# that starts on decision lock_passes_from or later passes the start-up test, and at most
+# locked_bits_out of its decisions leave as bits
+puts [format "flip_probability = %.6g" $flip]
+puts "lag_wake_exact = [lag_exact 1 $rct]"
+set wakeSum 0.0
+for {set lag 1} {$lag <= $maxLag} {incr lag} {
+    lassign [lag_alarm $flip $lag $rct] wake online
+    lassign [lag_alarm [expr {1.0 - $flip}] $lag $rct] wakeSticky onlineSticky
+    set wakeSum [expr {$wakeSum + max($wake, $wakeSticky)}]
+    puts [format "lag_%d_false_alarm_wake = %.6g" $lag $wake]
+    puts [format "lag_%d_false_alarm_online = %.6g" $lag $online]
+    puts [format "lag_%d_false_alarm_wake_sticky = %.6g" $lag $wakeSticky]
+    puts [format "lag_%d_false_alarm_online_sticky = %.6g" $lag $onlineSticky]
+    puts "lag_${lag}_lock_passes_from = [expr {$window + 2 - $rct - $lag}]"
+    puts "lag_${lag}_locked_bits_out = [expr {$rct - 1 + $lag}]"
+}
+puts [format "lag_false_alarm_wake_bound = %.6g" $wakeSum]
+
+# a stuck source is the RCT's, one decision ahead of the lag-1 count
+puts "rct_lock_passes_from = [expr {$window + 2 - $rct}]"
+puts "rct_locked_bits_out = [expr {$rct - 1}]"

@@ -58,7 +58,7 @@ module alfin_false_alarms;
     int online_fails = 0;
     int repeat_fails = 0;
     int proportion_fails = 0;
-    int period_fails = 0;
+    int lag_fails [1:8];
     int unknown = 0;
     logic was_ready;
     string tests;
@@ -68,6 +68,8 @@ module alfin_false_alarms;
             $display("alfin_false_alarms: error: +decisions= must give a positive count");
             $finish;
         end
+        for (int lag = 1; lag <= 8; lag++)
+            lag_fails[lag] = 0;
         repeat (2) @(negedge clk);
 
         while (decisions < limit) begin
@@ -75,7 +77,8 @@ module alfin_false_alarms;
             wakes++;
             was_ready = 1'b0;
 
-            // take holds between the falling edge and the rising edge that uses it
+            // take and the verdict hold between the rising edges, so they are read on the
+            // falling edge before the rising edge that uses them
             while (decisions < limit && fail !== 1'b1) begin
                 @(negedge clk);
                 if (^{ready, fail, bit_out} === 1'bx)
@@ -83,14 +86,16 @@ module alfin_false_alarms;
                 if (dut.fault === 1'b1) begin
                     repeat_fails += dut.repeat_hit;
                     proportion_fails += dut.proportion_hit;
-                    period_fails += dut.periodic;
                     tests = "";
                     if (dut.repeat_hit)
                         tests = {tests, " repetition count"};
                     if (dut.proportion_hit)
                         tests = {tests, " adaptive proportion"};
-                    if (dut.periodic)
-                        tests = {tests, " period"};
+                    for (int lag = 1; lag <= 8; lag++)
+                        if (dut.lag_hit[lag]) begin
+                            lag_fails[lag]++;
+                            tests = {tests, $sformatf(" lag %0d", lag)};
+                        end
                     $display("fail at decision %0d, wake %0d:%s", decisions + 1, wakes, tests);
                 end
                 if (dut.take === 1'b1) begin
@@ -119,7 +124,8 @@ module alfin_false_alarms;
         $display("online_windows = %0d", decisions_online / WINDOW);
         $display("repeat_fails = %0d", repeat_fails);
         $display("proportion_fails = %0d", proportion_fails);
-        $display("period_fails = %0d", period_fails);
+        for (int lag = 1; lag <= 8; lag++)
+            $display("lag_%0d_fails = %0d", lag, lag_fails[lag]);
         $display("unknown_outputs = %0d", unknown);
         $finish;
     end

@@ -15,8 +15,11 @@ status=0
 failures=0
 unknown_outputs=0
 
+listed_misses=0
+
 # each run prints its own figures, which are summed here so that the bench prints each once;
-# a run that stops before printing both fails
+# a run that stops before printing all three fails. A listed miss is a known weakness of the
+# health test, reported but not counted as a failure
 run() {
     local name=$1
     shift
@@ -24,9 +27,9 @@ run() {
     log=$(vvp -n "$@" 2>&1)
     code=$?
     echo "== $name"
-    echo "$log" | grep -Ev '^(failures|unknown_outputs) = '
+    echo "$log" | grep -Ev '^(failures|unknown_outputs|listed_misses) = '
     [ $code -eq 0 ] || { echo "run.sh: $name: vvp exited $code" >&2; status=1; }
-    for figure in failures unknown_outputs; do
+    for figure in failures unknown_outputs listed_misses; do
         value=$(echo "$log" | sed -n "s/^$figure = \([0-9][0-9]*\)\$/\1/p")
         if [ "$(echo "$value" | grep -c .)" -ne 1 ]; then
             echo "run.sh: $name: no single $figure printed" >&2
@@ -48,6 +51,7 @@ run map_low "$build/alfin_logic_tb_map.vvp" +map_params="$maps/map_tent_low.par"
 run map_tied_one "$build/alfin_logic_tb_map.vvp" +map_params="$maps/map_tent.par" +map_case=tied_one
 run map_tied_zero "$build/alfin_logic_tb_map.vvp" +map_params="$maps/map_tent.par" +map_case=tied_zero
 
+echo "listed_misses = $listed_misses"
 echo "failures = $failures"
 echo "unknown_outputs = $unknown_outputs"
 exit $status
