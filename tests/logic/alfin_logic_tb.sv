@@ -826,6 +826,29 @@ module alfin_logic_tb #(parameter bit MAP = 1'b0);
         end_case();
     endtask
 
+    // enable falls at offset ns after a falling edge, with the roles running; every output
+    // must be low 1 ps later, each having moved once. The invariants are sampled 1 ps after
+    // each clock edge, so an offset of 1 ps would race them.
+    task automatic run_drop_phase(string name, real offset);
+        begin_case(name);
+        go_to_sleep(3);
+        source = RANDOM;
+        noise = 32'h51ed270b + $rtoi(offset * 1000.0);
+        wake_after(60.0);
+        wait_for_ready(WAIT_CLOCKS);
+        check_startup();
+        repeat (5) @(negedge clk);
+        #(offset);
+        check(sel_a ^ sel_b, "roles not running before enable falls");
+        enable_fall_time = $realtime;
+        enable = 1'b0;
+        #0.001;
+        check_asleep($sformatf("1 ps after enable fell %0.3f ns after a falling edge", offset));
+        repeat (2) @(posedge clk);
+        check_asleep("two clocks after enable fell");
+        end_case();
+    endtask
+
     task automatic run_sleep_with_bit(string name, logic clock_high);
         int clocks;
         begin_case(name);
@@ -889,6 +912,13 @@ module alfin_logic_tb #(parameter bit MAP = 1'b0);
         run_stick_after_ready();
         run_sleep_with_bit("sleep_clock_high", 1'b1);
         run_sleep_with_bit("sleep_clock_low", 1'b0);
+
+        run_drop_phase("drop_after_fall", 0.002);
+        run_drop_phase("drop_low_phase", 137.0);
+        run_drop_phase("drop_before_rise", 249.999);
+        run_drop_phase("drop_after_rise", 250.002);
+        run_drop_phase("drop_high_phase", 401.0);
+        run_drop_phase("drop_before_fall", 499.999);
 
         for (lag = 1; lag <= MAX_LAG; lag++)
             run_lock($sformatf("lock_after_ten_period_%0d", lag), lag, 10);
