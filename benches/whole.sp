@@ -26,7 +26,7 @@ alfin-chaos whole circuit with its logic
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save clk ready bit fail q preset i(vvdda) xchip.y xchip.x xchip.vref
+save clk ready bit fail q preset i(vvdda) xchip.y xchip.x xchip.vref xchip.vshift
 run
 wrdata whole.dat v(clk) v(ready) v(bit)
 wrdata whole_map.dat v(clk) v(q) v(fail) v(xchip.x) v(xchip.y) v(xchip.vref) v(preset)
@@ -69,8 +69,20 @@ if ivdda_mean gt 0
   quit 1
 end
 let power_uw = -1e6 * ivdda_mean * $&supply
+
+* vshift at the first role change, where preset falls, against its value at the end; asleep
+* the ladder's taps float up to vdda
+let preset_fall = -1
+meas tran preset_fall when v(preset)=$&half fall=1
+if preset_fall lt 0
+  echo "error: preset never fell"
+  quit 1
+end
+meas tran vshift_first find v(xchip.vshift) at=$&preset_fall
+meas tran vshift_last find v(xchip.vshift) at=$&t_last
+let vshift_error_mv = 1e3 * (vshift_first - vshift_last)
 let t_ready_us = 1e6 * (ready_rise - $&t_enable)
 
-print t_ready_us fail_seen early_bits power_uw
+print t_ready_us fail_seen early_bits power_uw vshift_error_mv
 .endc
 .end

@@ -9,10 +9,10 @@ set_timing_derate -late 1.05 -cell_delay
 set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
-# q, the latch's decision: it moves a few ns after the rising edge (lclk starts the
-# latch) and holds until the next one; the logic takes it on the falling edge
-set_input_delay -clock clk -max [expr {0.2 * $period}] [get_ports q]
-set_input_delay -clock clk -min 0 [get_ports q]
+# q, the latch's decision: it moves a few ns after the falling edge (lclk starts the
+# latch) and holds until the next one; the logic takes it on the rising edge
+set_input_delay -clock clk -clock_fall -max [expr {0.2 * $period}] [get_ports q]
+set_input_delay -clock clk -clock_fall -min 0 [get_ports q]
 
 # the analog side's switches, plates and the outputs to the user, 20% of the period
 set outputs [get_ports {wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk bit ready fail}]

@@ -52,7 +52,7 @@ if {[regexp {\mxhold_xa_top1\M} $netlist]} {
 # one run a seed: both holds at 0 V, then hold A at 0.45 V and hold B at 0.15 V. The two
 # seeds run side by side, one ngspice each, which halves the bench's time
 cd $folder
-set figures {t_ready_us fail_seen early_bits power_uw}
+set figures {t_ready_us fail_seen early_bits power_uw vshift_error_mv}
 set files {}
 set runs {}
 foreach seed {0 1} {
@@ -102,8 +102,23 @@ foreach seed {0 1} {
     lappend files [file join $folder whole_$seed.dat]
 }
 
+# a seed whose fail rises after ready stops short of 128 bits. Its other figures are printed
+# above, so the rows show what happened, but no seed's bit figures are, since the rows that
+# need 128 bits must not be judged on one seed alone
 cd $root
-if {[catch {exec tclsh [file join $root tools bitstats.tcl] {*}$files} report]} {
-    fail "bitstats: $report"
+set reports {}
+set short {}
+foreach path $files {
+    if {![catch {exec tclsh [file join $root tools bitstats.tcl] $path} report]} {
+        lappend reports $report
+    } elseif {[regexp {rising edges of clk with ready high, \d+ needed} $report]} {
+        lappend short [regsub {^bitstats: } $report {}]
+    } else {
+        fail "bitstats: $report"
+    }
 }
-puts $report
+if {[llength $short]} {
+    puts stderr "whole: no bit figures, since [join $short {; }]"
+} else {
+    puts [join $reports \n]
+}
