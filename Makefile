@@ -81,7 +81,7 @@ signoff: build
 test: build tools-test logic-test signoff
 
 # the health test on the map model over 10^6 tested decisions, kept out of make test because the
-# two maps take about two and a half minutes; each failure drops enable for one clock and wakes
+# two maps take about three minutes; each failure drops enable for one clock and wakes
 # the logic again
 FALSE_ALARM_MAPS := tests/logic/map_tt.par tests/logic/map_tent.par
 

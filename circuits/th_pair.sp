@@ -113,10 +113,15 @@ xmn z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.4
 .ends
 
 .subckt hold_seen a z dvdd vss
-* a long weak pfet puts the switching point near the nfet threshold, so z rises only once a
-* switch gate on a is low enough that its channel no longer conducts
-xmp z a dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmn z a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* three narrow pfets in series against three nfets in parallel put the switching point near
+* the nfet threshold and slow the rise, so z rises only once a switch gate on a is low enough
+* that its channel no longer conducts; drawn as a nor3 with its inputs tied
+xmpa mid1 a dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmpb mid2 a mid1 dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmpc z a mid2 dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmna z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnb z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmnc z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends
 
 .subckt hold_nand2 a b z dvdd vss
@@ -137,9 +142,10 @@ xmnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps
 .ends
 
 .subckt hold_nor2 a b z dvdd vss
-* series pfets doubled again to match the inverter's rising edge
-xmpa mid a dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-xmpb z b mid dvdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+* every nor closes a switch, so its rise is left slow, which widens the gap after the
+* conflicting switch opens; its fall opens a switch through the parallel nfets at once
+xmpa mid a dvdd dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmpb z b mid dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 xmna z a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmnb z b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends
