@@ -83,28 +83,43 @@ outputs as `[11:0]` = `wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk bi
 
 ## Timing
 
-The clock is 2 MHz, so one iteration of the map takes 500 ns. Every hold switch opens on the
-rising edge of `clk` and closes on the falling edge, so no hold is ever on x and y together and
-the two holds never meet.
+The clock is 2 MHz, so one iteration of the map takes 500 ns. The roles of the two holds swap on
+the falling edge of `clk`. Each hold tracks y for one whole clock and drives x for the next, so
+the destination tracks for the clock less the few nanoseconds of the role change.
 
-| edge | what happens |
-|---|---|
-| rising | Every switch opens. The destination keeps the y it tracked and the source lets x float. Source and destination swap. The latch fires 2 to 5 ns later on y, which still equals the held value. `bit`, `ready`, `fail` and `preset` change. |
-| falling | The new source's bottom plate moves to `vshift` as its select gate closes, and the new destination's bottom plate returns to vss as its track switch closes. The map settles and the destination tracks y for the 250 ns of `clk` low. |
+The logic changes `trk_a`, `trk_b`, `sel_a`, `sel_b`, `lift_a` and `lift_b` together on the
+falling edge, from flops of their own, and raises `lclk`. The order within the edge is made by
+interlocks in the holds' own DVDD drivers. Every switch opens as soon as its request falls, and
+closes only once every switch that conflicts with it is seen open at its gate, by a detector
+whose output rises only once the gate is near the nfet threshold:
+
+| step | what happens | waits for |
+|---|---|---|
+| 1 | the destination's track switches open, so it holds y | |
+| 2 | the latch's sampling switches open, so it slices the held value, and its tail fires 2 to 5 ns later | `lclk`, both holds' track switches open |
+| 3 | the source's select opens and x floats | |
+| 4 | the destination stacks: u2 and u1 leave vss, u2 goes onto u1 and u1 onto `vshift` | its own track and preset switches open |
+| 5 | the destination's select closes and x takes the new value | stacked, the other select open, the latch's sampling switches open |
+| 6 | the old source unstacks: both bottom plates return to vss | its own select open |
+| 7 | the old source starts to track y | its plates on vss, its select and preset switches open |
+
+The preset switches are steps of the same chain, so no hold stacks while a preset switch
+conducts. The latch's sampling switches close again when `lclk` falls on the rising edge, and its
+SR latch keeps `q` until the next decision. The logic registers `q` on that rising edge, half a
+clock after the held value was sliced, and `bit`, `ready` and `fail` change on rising edges.
 
 From `enable` to `ready` the logic runs this sequence:
 
 | step | clocks | what happens |
 |---|---|---|
-| synchroniser | up to 3 edges | two flops on `clk`, after which `wake` and `preset` rise |
-| settle | 4 | footers, ladder and `vc` settle while both holds track `vstart` (`preset` high) |
-| start-up test | 64 | the loop runs, and 64 decisions pass the repetition-count, adaptive-proportion and short-period tests |
-| capture and ready | 2 | the last decision is captured and `ready` is registered |
+| synchroniser | up to 3 edges | two flops on `clk`, after which `wake` rises, and `preset` on the next falling edge |
+| settle | 4 | footers, ladder and `vc` settle while both holds track `vstart` (`preset` high); `preset` falls on the first role change |
+| start-up test | 64 | the loop runs, and 64 decisions, from the end of the first destination's first track, pass the repetition-count, adaptive-proportion and lag tests |
+| capture and ready | 2 | the last decision is registered and tested, and `ready` rises |
 | worst case | 73 | 36.5 us |
 
-In the reference run `ready` rose 35.75 us after `enable` in every whole-circuit run that reached
-it. `enable` low clears `ready`, `bit` and `fail` at once and drops `wake`, so no bit leaves a
-map that is going to sleep. A failed test clears `ready` on the edge that raises `fail`.
+`enable` low clears `ready`, `bit` and `fail` at once and drops `wake`, so no bit leaves a map
+that is going to sleep. A failed test clears `ready` on the edge that raises `fail`.
 
 ## Operating conditions
 
@@ -363,37 +378,36 @@ stated min-entropy H per bit and a false-alarm rate alpha = 2^-20.
 |---|---|---|
 | repetition count | fails when a run of equal decisions reaches the cutoff | 1 + ceil(20 / H) = 41 |
 | adaptive proportion | fails when, in a 64-bit window, the first decision's value occurs cutoff times | 1 + CRITBINOM(64, 2^-H, 1 - alpha) = 61 |
-| short period | fails when a 64-bit window repeats with a period p of 8 or less (b[n + p] = b[n] throughout) | none; a fair source fails under 2^-55 of its windows |
+| lag p, for p = 1 to 8 | fails when the run of consecutive decisions with b[n] = b[n - p] reaches the cutoff | 41, the repetition count's |
 
 H = 0.5 bit per bit, the floor of the rule that restates it. H is the lesser of the
 most-common-value and Markov estimates of the model's 10^6 bits at the worst corner, held
-between 0.5 and 0.8. The model runs (section Model) give 0.234 bit at tt, 0.328 at ss_cold and
-0.010 at ff_hot in the Markov estimate, so the map's bits fall short of the 0.5 that the cutoffs
-assume, and that shortfall is listed under Not met. The cutoffs and the figures below come from
-`tools/cutoffs.tcl`.
+between 0.5 and 0.8, since below 0.5 the tests go blind (at H = 0.32 both cutoffs reach 64). The
+cutoffs and the figures below come from `tclsh tools/cutoffs.tcl 0.5`.
 
 The repetition-count and adaptive-proportion tests both pass a 1010 lock, which is the way a
-chaotic map fails, so the start-up test also rejects any period of 8 or less. The start-up test
-judges one window of 64 decisions before `ready` rises. The standard asks for 1024, and 64 is
-used because of the 40 us budget from `enable` to `ready`. After `ready` the repetition count
-runs on every bit, and the adaptive-proportion and period tests on consecutive 64-bit windows.
+chaotic map fails, so each lag also keeps a repetition count of its own. The start-up test
+judges the first 64 decisions before `ready` rises. The standard asks for 1024, and 64 is used
+because of the 40 us budget from `enable` to `ready`. After `ready` every test runs on every bit,
+and the adaptive proportion on consecutive 64-bit windows.
 
 | case | figure |
 |---|---|
 | stuck source, detected within | 41 decisions |
 | source with p(1) = 0.9, start-up window failed with probability | 0.119 (0.045 by the repetition count alone, 0.102 by the adaptive proportion alone) |
 | source with p(1) = 0.9, caught online after ready within, on average | 7.0 windows of 64 |
-| start-up false alarms of an independent source at H = 0.5, per wake | 6.0e-6 |
-| fails of the tt model over 10^6 tested decisions (`make false-alarms`) | none in 15,623 online windows |
+| repetition count and adaptive proportion, false alarms of a source at H = 0.5, per wake | 6.0e-6 |
+| lag 2, false alarms of a source at H = 0.5 (flip probability 0.707), per wake | 3.5e-6 |
+| lags 1 to 8 together, false alarms of a source at H = 0.5, per wake | at most 1.6e-5 |
+| every lag, false alarms online, per decision | at most 2.0e-7 |
+| lock of period p caught by the start-up test | if it starts before decision 25 - p (decisions counted from 0) |
+| lock of period p that starts later, locked bits out before fail | at most 40 + p |
 
-The whole-circuit figures of the reference run were taken with the earlier cutoffs of H = 0.8
-(repetition count 26, adaptive proportion 55). The whole bench was run again on this revision
-with the restated cutoffs (`signoff sim signoff/alfin_chaos.toml whole`) and gave the same
-figures at every corner and mismatch sample, the same failures among them. A map that locks
-into a short cycle within the first few decisions of the start-up window can still pass it,
-because the period check asks for the period over the whole window: the ideal tent map with its
-lift moved to 0.45 V opens with two decisions before a 1010 lock, raises ready, and fails on the
-first online window, after 64 locked bits have left (logic testbench, design notes).
+A lock that starts within the start-up window fails within 41 + p decisions of its start. The
+logic testbench checks each of these reaches with a source that locks after ten random
+decisions, and one that locks just after each boundary. A cycle of period 3 with one noisy point
+in each cycle breaks every lag's run before it reaches 41 and passes every test; the logic
+testbench keeps it as a listed miss, and it stands in `signoff/pending` (`noisy_cycle`).
 
 H is the lesser of the SP 800-90B most-common-value and Markov estimates (sections 6.3.1 and
 6.3.3). That pair of estimators gives an upper bound on a full SP 800-90B non-IID assessment,
