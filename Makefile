@@ -38,6 +38,7 @@ build/layout/chaos_core.gds: layout/chaos_core.tcl
 	        cat build/layout/magic.log; rm -f $@; echo "make: the layout script failed" >&2; exit 1; \
 	    fi
 	@grep '^chaos_core size' build/layout/magic.log
+	@grep '^extracted ' build/layout/magic.log
 
 doc/chaos_core_layout.png: build/layout/chaos_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@

@@ -193,6 +193,12 @@ proc riser {x y1 y2 {ends {1 1}}} {
     if {[lindex $ends 1]} { via3 $x $y2 }
 }
 
+# a net name for the extraction, on a node that has no port
+proc mark {name layer x y} {
+    box values [um [expr {[tx $x] - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {[tx $x] + 0.1}]] [um [expr {$y + 0.1}]]
+    label $name c $layer
+}
+
 proc terminal {name layer x y} {
     set w 0.3
     box values [um [expr {[tx $x] - $w / 2}]] [um [expr {$y - $w / 2}]] [um [expr {[tx $x] + $w / 2}]] [um [expr {$y + $w / 2}]]
@@ -415,6 +421,9 @@ proc capacitors {} {
                     via3 $x $y
                     set far [expr {[dict get $gap $hold] - ($hold eq "a" ? -1 : 1) * [dict get $gap_x $net]}]
                     hwire m3 0.34 $y $x $far
+                    if {$net in {top1 bottom2 top2}} {
+                        mark ${net}_$hold m3 $x $y
+                    }
                 }
             } else {
                 # dummy: both plates on the m4 ring, which is tied to vss
@@ -607,4 +616,36 @@ puts "chaos_core size [join [lmap v [box size] {format %.2f [expr {$v * 0.005}]}
 gds write $out/chaos_core.gds
 cd $out
 writeall force
+
+# node capacitance
+# the flat extraction's coupling and substrate capacitances, summed for each node; the
+# substrate is tied to vss, so vss counts as ground
+file mkdir extract
+extract path extract
+extract all
+ext2spice hierarchy off
+ext2spice cthresh 0
+ext2spice -p extract -o extract/chaos_core.spice
+set ground [dict create]
+set total [dict create]
+set netlist [open extract/chaos_core.spice]
+while {[gets $netlist line] >= 0} {
+    if {![regexp {^C\S+\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> first second value]} {
+        continue
+    }
+    foreach {net other} [list $first $second $second $first] {
+        dict set total $net [expr {([dict exists $total $net] ? [dict get $total $net] : 0.0) + $value}]
+        if {$other in {vss VSUBS}} {
+            dict set ground $net [expr {([dict exists $ground $net] ? [dict get $ground $net] : 0.0) + $value}]
+        }
+    }
+}
+close $netlist
+foreach net {x y top2_a top2_b top1_a bottom2_a top1_b bottom2_b} {
+    if {![dict exists $total $net]} {
+        error "extraction: no capacitance found on $net"
+    }
+    set to_ground [expr {[dict exists $ground $net] ? [dict get $ground $net] : 0.0}]
+    puts [format "extracted %-9s ground %6.2f fF  total %6.2f fF" $net $to_ground [dict get $total $net]]
+}
 quit -noprompt
