@@ -36,7 +36,7 @@ sx x x_drive connect 0 sweep_switch
 * the holds sit at 20 mV through the DC sweep and the noise run, whatever the first level: a
 * level below zero turns the track switches on enough to pull y down
 vpre preset_level 0 pwl(0 0.02 1 0.02)
-xcore x y vc vshift preset_level preset vdda_core wake trk_a trk_b sel_a sel_b lift_a lift_b
+xcore x y vc vshift preset_level preset lclk sample vdda_core wake trk_a trk_b sel_a sel_b lift_a lift_b
 + dvdd 0 chaos_core
 xslicer y vref lclk q qb dvdd 0 latch
 vpreset preset_drive 0 pulse({dvdd} 0 400n 1n 1n 848n {period})

@@ -8,7 +8,7 @@ xbc1 clk clkb dvdd vss top_inv
 xbc2 clkb clk_logic dvdd vss top_inv
 
 * blocks
-xcore x y vc vshift vstart preset vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss chaos_core
+xcore x y vc vshift vstart preset lclk sample vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss chaos_core
 xladder vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss vc_ladder
 xslicer y vref lclk q qb dvdd vss latch
 

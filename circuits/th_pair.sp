@@ -1,6 +1,7 @@
-.subckt th_pair y x vshift vstart preset trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss
+.subckt th_pair y x vshift vstart preset lclk sample trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss
 xa y x vshift vstart preset trk_a sel_a lift_a dvdd vss hold
 xb y x vshift vstart preset trk_b sel_b lift_b dvdd vss hold
+xsample lclk sample dvdd vss hold_inv
 .ends
 
 .subckt hold y x vshift vstart preset trk sel lift dvdd vss
@@ -33,10 +34,10 @@ xdh2 highb highd dvdd vss hold_inv
 
 * hold units
 * both track y in parallel; once selected u2 sits on u1 and u1 on vshift, so x = 2 y + vshift
-* 7 um squares, about 100 fF each; larger units would share less charge with x but load y,
-* and so the analog rail, in proportion
-xu1 top1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xu2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 10 um squares, about 200 fF each, so that x keeps a small share of the held charge; the
+* whole-clock track window still settles them through the map's load
+xu1 top1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xu2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * track switches and their half-size dummies
 * 0.84 um so that the dummy can be drawn at the minimum width; the map's output

@@ -2,19 +2,56 @@
 
 # map cell devices
 # w is the total width, nf the fingers of a transistor or the rows a resistor is folded into;
-# x is the device centre in um, and resistor rows count down from the gate channel
-# name device         w     l     nf  placement     terminals: strips a and b, gate, body
+# x is the device centre in um, and resistor rows count down from the gate channel. Devices
+# in the upper row sit between the channel and the capacitor array with their gate up, so
+# that x reaches them straight from the array
+# name device         w     l     nf  placement         terminals: strips a and b, gate, body
 set map_devices {
-    m3   pfet_01v8_lvt  4     0.35  2   {mos -14}     {vdda y vc vdda}
-    mb   pfet_01v8_lvt  1     0.35  1   {mos -11.5}   {vdda bias vc vdda}
-    m1   nfet_01v8_lvt  2     0.35  1   {iso 0}       {vdda y x y}
-    m2   nfet_01v8_lvt  2     0.35  1   {mos 6}       {source2 y x vss}
-    ml   nfet_01v8_lvt  40    0.35  8   {mos 11.5}    {foot source3 bias vss}
-    md   nfet_01v8_lvt  1     0.35  1   {mos 16}      {bias foot bias vss}
-    mf   nfet_01v8      4     0.15  1   {mos 18.5}    {vss foot wake vss}
-    rs   res_high_po    0.35  20    1   {res 36 1}    {source2 source3}
-    rl2  res_high_po    0.35  100   2   {res 0.5 2}   {y load1}
-    rl1  res_high_po    0.35  100   2   {res -2 4}    {load1 vdda}
+    m3   pfet_01v8_lvt  4     0.35  2   {mos -14}         {vdda y vc vdda}
+    mb   pfet_01v8_lvt  1     0.35  1   {mos -11.5}       {vdda bias vc vdda}
+    m1   nfet_01v8_lvt  2     0.35  1   {iso 3.8 upper}   {vdda y x y}
+    m2   nfet_01v8_lvt  2     0.35  1   {mos -2.7 upper}  {source2 y x vss}
+    ml   nfet_01v8_lvt  40    0.35  8   {mos 11.5}        {foot source3 bias vss}
+    md   nfet_01v8_lvt  1     0.35  1   {mos 16}          {bias foot bias vss}
+    mf   nfet_01v8      4     0.15  1   {mos 18.5}        {vss foot wake vss}
+    rs   res_high_po    0.35  20    1   {res 36 1}        {source2 source3}
+    rl2  res_high_po    0.35  100   2   {res 0.5 2}       {y load1}
+    rl1  res_high_po    0.35  100   2   {res -2 4}        {load1 vdda}
+}
+
+# hold drivers
+# name, kind, inputs, output; a gate's inputs run from the rail end of its series stack to
+# the output end
+set drivers {
+    dt1  inv   trk            trkb
+    dt2  inv   trkb           trkd
+    ds1  inv   sel            selb
+    ds2  inv   selb           seld
+    dp1  inv   preset         presetb
+    dp2  inv   presetb        presetd
+    dr1  nor2  {trk preset}   restb
+    dr2  inv   restb          restd
+    dl1  inv   lift           liftb
+    dng  nor2  {lift highd}   low
+    dns  nor2  {liftb lowd}   high
+    dg1  inv   low            lowb
+    dg2  inv   lowb           lowd
+    dh1  inv   high           highb
+    dh2  inv   highb          highd
+}
+
+# drivers of the pair, drawn beside hold a's
+set pair_drivers {
+    dsa  inv   lclk           sample
+}
+
+# gate kinds: the stack in series (n for nand, p for nor), inputs, nfet and pfet widths
+set gate_kinds {
+    inv    {n 1 0.42 0.84}
+    nand2  {n 2 0.84 0.84}
+    nand3  {n 3 1.26 0.84}
+    nor2   {p 2 0.42 1.68}
+    nor3   {p 3 0.42 2.52}
 }
 
 set out build/layout
@@ -22,18 +59,20 @@ file mkdir $out
 snap internal
 
 # drawing
-# every coordinate is in um; xs and xo mirror and shift what the hold procs draw
+# every coordinate is in um; xs and xo mirror and shift in x, yo shifts in y
 set xs 1
 set xo 0
+set yo 0
 
 proc um {v} { return [format %.3fum $v] }
 proc tx {x} { return [expr {$::xo + $::xs * $x}] }
+proc ty {y} { return [expr {$::yo + $y}] }
 
 proc rect {layer x1 y1 x2 y2} {
     set a [tx $x1]
     set b [tx $x2]
     if {$a > $b} { lassign [list $b $a] a b }
-    box values [um $a] [um [expr {min($y1, $y2)}]] [um $b] [um [expr {max($y1, $y2)}]]
+    box values [um $a] [um [ty [expr {min($y1, $y2)}]]] [um $b] [um [ty [expr {max($y1, $y2)}]]]
     paint $layer
 }
 
@@ -62,13 +101,23 @@ proc via1 {x y {m1 v} {m2 v}} {
 proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect m3 [expr {$x - 0.36}] [expr {$y - 0.17}] [expr {$x + 0.36}] [expr {$y + 0.17}]
 }
 
 proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+}
+
+# m4 down to m2, or to m1, on an m3 pad of the minimum area
+proc stack {x y {bottom m2}} {
+    via3 $x $y
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    via2 $x $y
+    if {$bottom eq "m1"} {
+        via1 $x $y
+    }
 }
 
 # li to m1 over a contact row of length len along dir
@@ -122,7 +171,7 @@ proc place {cell x y {orient 0}} {
         set orient h
     }
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [um [tx $x]] [um $y]
+    getcell $cell $orient child 0 0 parent [um [tx $x]] [um [ty $y]]
 }
 
 # a transistor of nf fingers, w in all, in its own slot; its pins are left in
@@ -195,271 +244,421 @@ proc riser {x y1 y2 {ends {1 1}}} {
 
 # a net name for the extraction, on a node that has no port
 proc mark {name layer x y} {
-    box values [um [expr {[tx $x] - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {[tx $x] + 0.1}]] [um [expr {$y + 0.1}]]
+    box values [um [expr {[tx $x] - 0.1}]] [um [ty [expr {$y - 0.1}]]] [um [expr {[tx $x] + 0.1}]] [um [ty [expr {$y + 0.1}]]]
     label $name c $layer
 }
 
 proc terminal {name layer x y} {
     set w 0.3
-    box values [um [expr {[tx $x] - $w / 2}]] [um [expr {$y - $w / 2}]] [um [expr {[tx $x] + $w / 2}]] [um [expr {$y + $w / 2}]]
+    box values [um [expr {[tx $x] - $w / 2}]] [um [ty [expr {$y - $w / 2}]]] [um [expr {[tx $x] + $w / 2}]] [um [ty [expr {$y + $w / 2}]]]
     label $name c $layer
     port make
 }
 
-# hold logic
-# columns: vss rail on top, nfet, gate contact zone, pfet, dvdd rail; the inputs and
-# outputs leave upwards on m2
-set logic {
-    dt1 inv trk trkb      dt2 inv trkb trkd
-    dra nora trk {}       drb norb preset restb
-    dr1 inv restb restd
-    dp1 inv preset presetb dp2 inv presetb presetd
-    ds1 inv sel selb      ds2 inv selb seld
-    dl1 inv lift liftb
-    nga nora lift {}      ngb norb highd low
-    nsa nora liftb {}     nsb norb lowd high
-    dg1 inv low lowb      dg2 inv lowb lowd
-    dh1 inv high highb    dh2 inv highb highd
-}
-set pwidth {inv 0.84 nora 1.68 norb 1.68}
-
-# switches, left to right: name type w gate net, nets on the a and b strips
-# x and y are kept short, so the select gate and the track switches sit next to the array
-set switches {
-    mbh nfet_01v8 0.42 high vshift bottom1
-    mbl nfet_01v8 0.42 low bottom1 vss
-    mr nfet_01v8 0.42 restd vss bottom2
-    mk nfet_01v8 0.42 seld bottom2 top1
-    mp1 nfet_01v8 0.42 presetd vstart top1
-    mtd1 nfet_01v8 0.42 trkb top1 top1
-    mp2 nfet_01v8 0.42 presetd vstart top2
-    mtd2 nfet_01v8 0.42 trkb top2 top2
-    mt1 nfet_01v8 0.84 trkd top1 y
-    mt2 nfet_01v8 0.84 trkd y top2
-    msn nfet_01v8 0.42 seld top2 x
-    msp pfet_01v8 0.84 selb x top2
-}
-
-# hold frame: x runs from the array (0) outwards to negative x
-set vss_rail 9.4
-set dvdd_rail 4.9
-set ndiff_bottom 8.38
-set pdiff_top 7.18
-set pin_zone 7.95
-set jog_zone 7.45
-set switch_y 8.0
-set column_pitch 1.2
-set switch_pitch 1.2
-set first_column -35.9
-set last_switch -0.8
-
-# channels under the switches and over the logic
-set b_tracks {x 0.6 vss 1.4 y 2.2 vstart 3.0 vshift 3.8 bottom1 4.6 bottom2 5.4 top1 6.2 top2 7.0}
-set a_tracks {
-    dvdd 10.2 trk 11.0 trkb 11.8 trkd 12.6 preset 13.4 presetb 14.2 presetd 15.0
-    restb 15.8 restd 16.6 sel 17.4 selb 18.2 seld 19.0 lift 19.8 liftb 20.6
-    low 21.4 lowb 22.2 lowd 23.0 high 23.8 highb 24.6 highd 25.4
-}
-# array side verticals in the gap, and risers to the map channel
-set gap_x {top1 3.4 bottom1 2.6 bottom2 1.8 top2 1.0}
-set down_x {vshift -14.75 vss -12.35 vstart -8.75 y -3.95 x -0.8}
-
-proc hold {side} {
-    global logic pwidth switches pin
-    foreach v {vss_rail dvdd_rail ndiff_bottom pdiff_top pin_zone jog_zone switch_y
-               column_pitch switch_pitch first_column last_switch b_tracks a_tracks} {
-        upvar #0 $v $v
-    }
-    unset -nocomplain ::pin
-    set nets [dict create]
-
-    # logic columns
-    set i 0
-    foreach {name kind in out} $logic {
-        set x [expr {$first_column + $i * $column_pitch}]
-        set wp [dict get $pwidth $kind]
-        set yn [expr {$ndiff_bottom + 0.21}]
-        set yp [expr {$pdiff_top - $wp / 2.0}]
-        place [device nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 0}] $x $yn
-        place [device pfet_01v8 [list w $wp l 0.15 nf 1 guard 0 topc 0 botc 0]] $x $yp
-        rect poly [expr {$x - 0.075}] [expr {$pdiff_top + 0.12}] [expr {$x + 0.075}] [expr {$ndiff_bottom - 0.12}]
-
-        # gate contact
-        rect poly [expr {$x - 0.465}] [expr {$pin_zone - 0.165}] [expr {$x + 0.075}] [expr {$pin_zone + 0.165}]
-        rect pc [expr {$x - 0.385}] [expr {$pin_zone - 0.085}] [expr {$x - 0.215}] [expr {$pin_zone + 0.085}]
-        rect li [expr {$x - 0.385}] [expr {$pin_zone - 0.165}] [expr {$x - 0.215}] [expr {$pin_zone + 0.165}]
-        mcon [expr {$x - 0.3}] $pin_zone 0.17 v
-        via1 [expr {$x - 0.3}] $pin_zone h v
-        set pin($name.in) [list [expr {$x - 0.3}] $pin_zone]
-        dict lappend nets $in $name.in
-
-        # sources to the rails
-        rect m1 [expr {$x - 0.335}] $yn [expr {$x - 0.105}] $vss_rail
-        if {$kind ne "norb"} {
-            rect m1 [expr {$x - 0.335}] $dvdd_rail [expr {$x - 0.105}] $yp
-        }
-
-        # drains
-        switch $kind {
-            inv - norb {
-                rect m1 [expr {$x + 0.105}] [expr {$pdiff_top - 0.2}] [expr {$x + 0.335}] [expr {$ndiff_bottom + 0.2}]
-                via1 [expr {$x + 0.22}] $pin_zone
-                set pin($name.out) [list [expr {$x + 0.22}] $pin_zone]
-                dict lappend nets $out $name.out
-            }
-            nora {
-                # mna drain down to the jog that meets the b column's drain link; mpa
-                # drain across to mpb's source
-                set xb [expr {$x + $column_pitch}]
-                rect m1 [expr {$x + 0.105}] [expr {$jog_zone - 0.115}] [expr {$x + 0.335}] [expr {$ndiff_bottom + 0.2}]
-                rect m1 [expr {$x + 0.105}] [expr {$jog_zone - 0.115}] [expr {$xb + 0.335}] [expr {$jog_zone + 0.115}]
-                rect m1 [expr {$x + 0.105}] [expr {$yp - 0.115}] [expr {$xb - 0.105}] [expr {$yp + 0.115}]
-            }
-        }
-        incr i
-    }
-    set last_column [expr {$first_column + ($i - 1) * $column_pitch}]
-
-    # rails, taps and well of the logic
-    tapstrip nsub [expr {$first_column - 0.4}] $last_column $dvdd_rail
-    tapstrip psub [expr {$first_column - 0.4}] [expr {$last_switch - 1.3}] $vss_rail
-    rect nwell [expr {$first_column - 0.85}] [expr {$dvdd_rail - 0.45}] [expr {$last_column + 0.55}] [expr {$pdiff_top + 0.42}]
-
-    # switches
-    set x [expr {$last_switch - ([llength $switches] / 6 - 1) * $switch_pitch - 0.15}]
-    foreach {name type w gate a b} $switches {
-        if {$type eq "pfet_01v8"} {
-            # the select pfet has a well and tap of its own at the array end of the row
-            set x [expr {$x + 0.15}]
-            rect nwell [expr {$x - 0.6}] [expr {$switch_y - 1.0}] [expr {$x + 1.45}] [expr {$switch_y + 1.0}]
-            tapstrip_v nsub [expr {$x + 0.95}] [expr {$switch_y - 0.4}] [expr {$switch_y + 0.4}]
-            set pin($name.tap) [list [expr {$x + 0.95}] [expr {$switch_y + 0.3}]]
-            via1 {*}$pin($name.tap)
-            dict lappend nets dvdd $name.tap
-        }
-        mos $name $type $w 0.15 1 $x $switch_y up
-        dict lappend nets $gate {*}$::terms($name.g)
-        dict lappend nets $a {*}$::terms($name.a)
-        dict lappend nets $b {*}$::terms($name.b)
-        set x [expr {$x + $switch_pitch}]
-    }
-    set pin(dvdd.tap) [list [expr {$first_column - 1.1}] $dvdd_rail]
-    via1 {*}$pin(dvdd.tap) h v
-    rect m1 [expr {$first_column - 1.28}] [expr {$dvdd_rail - 0.17}] [expr {$first_column - 0.4}] [expr {$dvdd_rail + 0.17}]
-    dict lappend nets dvdd dvdd.tap
-
-    # the vss rail reaches the vss riser through a via stack between two switches
-    set vx [dict get $::down_x vss]
-    via1 $vx $vss_rail h v
-    via2 $vx $vss_rail
-    via3 $vx $vss_rail
-    rect m3 [expr {$vx - 0.3}] [expr {$vss_rail - 0.25}] [expr {$vx + 0.3}] [expr {$vss_rail + 0.25}]
-    riser $vx $vss_rail [dict get $b_tracks vss] {0 0}
-
-    # channels
-    global gap_x down_x
-    foreach {net y} $a_tracks {
-        track $y [dict get $nets $net]
-    }
-    foreach {net y} $b_tracks {
-        set extra {}
-        if {[dict exists $gap_x $net]} { lappend extra [dict get $gap_x $net] }
-        if {[dict exists $down_x $net]} { lappend extra [dict get $down_x $net] }
-        track $y [dict get $nets $net] $extra
-    }
-
-    # gap verticals from the array's channels, risers to the map channel and to the ports
-    global array_tracks map_tracks top_ports
-    foreach {net x} $gap_x {
-        riser $x [dict get $array_tracks $side $net] [dict get $b_tracks $net]
-    }
-    foreach {net x} $down_x {
-        riser $x [dict get $b_tracks $net] [dict get $map_tracks $net] [list 1 [expr {$net ne "x"}]]
-    }
-    foreach {net y} $top_ports {
-        lassign $pin([lindex [dict get $nets $net] 0]) x
-        riser $x [dict get $a_tracks $net] $y [list 1 [expr {$net in {preset dvdd}}]]
-        if {$net ni {preset dvdd}} {
-            terminal ${net}_$side m4 $x $y
-        }
-    }
-    return [list [tx [lindex $pin([lindex [dict get $nets preset] 0]) 0]] \
-                 [tx [lindex $pin(dvdd.tap) 0]]]
-}
-
 # capacitor array
-# columns and rows of unit centres; the right half is mirrored so that the bottom-plate
-# vias of the four hold units face the centre line
-set columns {-14.65 -4.65 4.65 14.65}
-set rows {3.7 15.9 24.5 35.3}
+# capm centres of the 4 x 4 units; the hold units are the inner four, with dummies around
+# them. The left half is mirrored so that every unit's bottom-plate contact faces outwards,
+# and the centre gaps are wide enough for m3 pads 1.34 um from every capm
+set unit 10
+set columns {-20.66 -6.8 6.8 20.66}
+set rows {-19.2 -6.8 6.8 19.2}
 set units {1,2 a.1 2,2 b.1 1,1 b.2 2,1 a.2}
-set array_tracks {
-    a {top1 29.55 bottom1 30.25 bottom2 10.85 top2 9.45}
-    b {top1 29.55 bottom1 30.25 bottom2 10.15 top2 8.75}
-}
-set stub_x {top 6.0 bottom 0.48}
-# the array end of each hold's frame
-set gap {a -24 b 24}
+set array_centre 29.0
 
 proc capacitors {} {
-    global columns rows units array_tracks stub_x gap gap_x
-    set cap [device cap_mim_m3_1 {w 7 l 7}]
+    global columns rows units unit map_tracks array_centre
+    set cap [device cap_mim_m3_1 [list w $unit l $unit]]
     foreach column {0 1 2 3} cx $columns {
-        set s [expr {$cx < 0 ? 1 : -1}]
+        set s [expr {$cx < 0 ? -1 : 1}]
         foreach row {0 1 2 3} cy $rows {
-            place $cap $cx $cy [expr {$s > 0 ? 0 : "h"}]
-            if {[dict exists $units $column,$row]} {
-                lassign [split [dict get $units $column,$row] .] hold unit
-                set dir [expr {$row == 2 ? 1 : -1}]
-                set plate_edge [expr {$cy + $dir * 3.2}]
-                set strip_edge [expr {$cy + $dir * 3.5}]
-                foreach plate {top bottom} edge [list $plate_edge $strip_edge] {
-                    set net $plate$unit
-                    set x [expr {($column == 1 ? -1 : 1) * [dict get $stub_x $plate]}]
-                    set y [dict get $array_tracks $hold $net]
-                    vwire m4 0.3 $x $edge $y
-                    via3 $x $y
-                    set far [expr {[dict get $gap $hold] - ($hold eq "a" ? -1 : 1) * [dict get $gap_x $net]}]
-                    hwire m3 0.34 $y $x $far
-                    if {$net in {top1 bottom2 top2}} {
-                        mark ${net}_$hold m3 $x $y
-                    }
-                }
-            } else {
+            # the kit's cell has its capm 0.73 um off its origin, away from the contact
+            place $cap [expr {$cx + $s * 0.73}] $cy [expr {$s > 0 ? 0 : "h"}]
+            if {![dict exists $units $column,$row]} {
                 # dummy: both plates on the m4 ring, which is tied to vss
-                rect m4 [expr {$cx + $s * 2.4}] [expr {$cy - 2}] [expr {$cx + $s * 4.2}] [expr {$cy + 2}]
+                rect m4 [expr {$cx + $s * 4.6}] [expr {$cy - 2}] [expr {$cx + $s * 6.4}] [expr {$cy + 2}]
             }
         }
     }
-    set left [expr {[lindex $columns 0] - 0.73}]
-    set right [expr {-$left}]
+    set left [lindex $columns 0]
+    set right [lindex $columns end]
     set bottom [lindex $rows 0]
     set top [lindex $rows end]
     vwire m4 1.0 $left $bottom $top
     vwire m4 1.0 $right $bottom $top
-    hwire m4 1.0 $bottom $left $right
     hwire m4 1.0 $top $left $right
 
+    # x leaves the array between the two halves of the bottom side
+    hwire m4 1.0 $bottom $left -1.0
+    hwire m4 1.0 $bottom 1.0 $right
+
     # ring to the vss track under the array, through a dummy's bottom plate
-    vwire m3 0.5 [lindex $columns 0] [expr {$bottom - 3.5}] [dict get $::map_tracks vss]
+    vwire m3 0.5 $left [expr {$bottom - 3.5}] [expr {[dict get $map_tracks vss] - $array_centre}]
+}
+
+# switches under the centre of the array
+# hold a's frame: its u1 is the upper left unit and its u2 the lower right one, so the
+# devices on u2's nodes sit right of the centre line and those on u1's left of it; hold b is
+# the mirror image. Strips a and b are left and right in this frame
+# name type w x gate a b
+set switches {
+    msp   pfet_01v8  0.84  1.0    selb     x        top2
+    msn   nfet_01v8  0.42  2.4    seld     top2     x
+    mk    nfet_01v8  0.42  3.8    seld     top1     bottom2
+    mr    nfet_01v8  0.42  5.2    restd    bottom2  vss
+    mt2   nfet_01v8  0.84  6.6    trkd     y        top2
+    mtd2  nfet_01v8  0.42  8.0    trkb     top2     top2
+    mp2   nfet_01v8  0.42  9.4    presetd  top2     vstart
+    mt1   nfet_01v8  0.84  -12.2  trkd     top1     y
+    mtd1  nfet_01v8  0.42  -13.6  trkb     top1     top1
+    mp1   nfet_01v8  0.42  -15.0  presetd  vstart   top1
+    mbl   nfet_01v8  0.42  -16.4  low      bottom1  vss
+    mbh   nfet_01v8  0.42  -17.8  high     vshift   bottom1
+}
+set substrate_tap -10.8
+set switch_bottom 2.0
+
+# plate nodes: strips joined on m1 beside the diffusion, pads taking a top plate down from
+# its m4 at the centre of the gap, and the bottom plates taken down outside the capm on the
+# contact side, whose m2 then runs under the plate's own m3
+set plate_joins {top2 {1.22 2.18} bottom2 {4.02 4.98} top2 {6.82 9.18} top1 {-14.78 -12.42} bottom1 {-17.58 -16.62}}
+set plate_pads {top2 {1.7 -1} top2 {7.3 -1} top1 {-12.9 1} top1 {-3.1 1}}
+set x_pad_y 1.0
+set bottom2_drop {12.2 -1.85 4.5}
+set bottom1_drop {-12.2 1.85 -17.1}
+
+# upper channel under the array: shared nets, then each hold's drive nets on alternate
+# tracks; over the logic the other hold's tracks take the logic's own nets
+set shared_tracks {vss 4.0 dvdd 4.8 y 5.6 vstart 6.4 vshift 7.2}
+set track_base 8.0
+set track_pitch 0.8
+set drive_nets {trkd trkb presetd seld selb restd low high}
+
+# risers from the map channel, the dvdd riser, the change from m3 to m2 and the logic's end
+set risers {vss -28.2 y -29.0 vstart -29.8 vshift -30.6}
+set dvdd_riser -31.4
+set track_change -32.2
+set logic_end -33.6
+set column_pitch 1.4
+
+# logic rows, nfets on top
+set vss_rail 3.3
+
+# top edge
+set preset_join 26.4
+set dvdd_join 27.2
+set port_edge 28.0
+
+proc switch_device {name type w x} {
+    global switch_bottom
+    set top [expr {$switch_bottom + $w}]
+    place [device $type [list w $w l 0.15 nf 1 guard 0 topc 0 botc 0]] $x [expr {$switch_bottom + $w / 2.0}]
+
+    # gate contact on the outward side, clear of both strips
+    set px [expr {$x + ($x < 0 ? -0.7 : 0.7)}]
+    set py [expr {$top + 0.4}]
+    rect poly [expr {$x - 0.075}] $top [expr {$x + 0.075}] [expr {$py + 0.165}]
+    rect poly [expr {min($x - 0.075, $px - 0.165)}] [expr {$py - 0.165}] [expr {max($x + 0.075, $px + 0.165)}] [expr {$py + 0.165}]
+    rect pc [expr {$px - 0.085}] [expr {$py - 0.085}] [expr {$px + 0.085}] [expr {$py + 0.085}]
+    rect li [expr {$px - 0.085}] [expr {$py - 0.165}] [expr {$px + 0.085}] [expr {$py + 0.165}]
+    mcon $px $py 0.17 v
+    set strip [expr {$switch_bottom + 0.21}]
+    set ::pin($name.a) [list [expr {$x - 0.22}] $strip]
+    set ::pin($name.b) [list [expr {$x + 0.22}] $strip]
+    set ::pin($name.g) [list $px $py]
+}
+
+# one logic gate, a column for each input: its pins go to pins(net), as points
+proc logic_gate {name kind inputs output first frame pinsVar} {
+    upvar $pinsVar pins
+    lassign [dict get $::gate_kinds $kind] series count wn wp
+    if {[llength $inputs] != $count} {
+        error "$name: $kind takes $count inputs"
+    }
+    dict with frame {}
+    set yn [expr {$ndiff_bottom + $wn / 2.0}]
+    set yp [expr {$pdiff_top - $wp / 2.0}]
+    foreach input $inputs j [lsearch -all $inputs *] {
+        set x [expr {$first + $j * $::column_pitch}]
+        place [device nfet_01v8 [list w $wn l 0.15 nf 1 guard 0 topc 0 botc 0]] $x $yn
+        place [device pfet_01v8 [list w $wp l 0.15 nf 1 guard 0 topc 0 botc 0]] $x $yp
+        rect poly [expr {$x - 0.075}] [expr {$pdiff_top + 0.12}] [expr {$x + 0.075}] [expr {$ndiff_bottom - 0.12}]
+
+        # gate contact
+        set px [expr {$x + 0.7}]
+        rect poly [expr {$x - 0.075}] [expr {$pin_zone - 0.165}] [expr {$px + 0.165}] [expr {$pin_zone + 0.165}]
+        rect pc [expr {$px - 0.085}] [expr {$pin_zone - 0.085}] [expr {$px + 0.085}] [expr {$pin_zone + 0.085}]
+        rect li [expr {$px - 0.085}] [expr {$pin_zone - 0.165}] [expr {$px + 0.085}] [expr {$pin_zone + 0.165}]
+        mcon $px $pin_zone 0.17 v
+        via1 $px $pin_zone
+        dict lappend pins $input [list $px $pin_zone]
+
+        # strips: the series stack runs from its rail through the mid nodes to the output,
+        # and each parallel device has one strip on its rail and one on the output
+        foreach type {n p} y [list $yn $yp] rail {vss dvdd} {
+            if {$type eq $series} {
+                set left [expr {$j == 0 ? $rail : "mid"}]
+                set right [expr {$j == $count - 1 ? $output : "mid"}]
+            } else {
+                set left [expr {$j == 0 ? $output : $rail}]
+                set right [expr {$j == 0 ? $rail : $output}]
+            }
+            foreach net [list $left $right] sx [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
+                switch -- $net {
+                    vss { rect m1 [expr {$sx - 0.115}] $y [expr {$sx + 0.115}] $vss_rail }
+                    dvdd { rect m1 [expr {$sx - 0.115}] $dvdd_rail [expr {$sx + 0.115}] $y }
+                    mid {
+                        if {$sx < $x} {
+                            hwire m1 0.2 $y [expr {$sx - $::column_pitch + 0.44}] $sx
+                        }
+                    }
+                    default {
+                        via1 $sx $y
+                        dict lappend pins $net [list $sx $y]
+                    }
+                }
+            }
+        }
+    }
+    return [expr {$first + $count * $::column_pitch}]
+}
+
+proc hold {side} {
+    global switches switch_bottom plate_joins plate_pads x_pad_y bottom2_drop bottom1_drop \
+        shared_tracks track_base track_pitch drive_nets risers dvdd_riser track_change \
+        logic_end column_pitch vss_rail drivers pair_drivers gate_kinds map_tracks \
+        array_centre preset_join dvdd_join port_edge
+    set parity [expr {$side eq "a" ? 0 : 1}]
+    unset -nocomplain ::pin
+    set legs [dict create]
+
+    # switches
+    foreach {name type w x gate a b} $switches {
+        switch_device $name $type $w $x
+        dict lappend legs $gate $::pin($name.g)
+        foreach strip {a b} net [list $a $b] {
+            if {$net ni {top1 top2 bottom1 bottom2 x}} {
+                dict lappend legs $net $::pin($name.$strip)
+            }
+        }
+    }
+    set strip [expr {$switch_bottom + 0.21}]
+
+    # select pfets: one well across the centre, tapped between them
+    rect nwell -0.1 [expr {$switch_bottom - 0.45}] 1.6 [expr {$switch_bottom + 1.3}]
+    tapstrip_v nsub 0 [expr {$switch_bottom + 0.2}] [expr {$switch_bottom + 0.64}]
+    dict lappend legs dvdd [list 0 [expr {$switch_bottom + 0.64}]]
+
+    # substrate tap between the hold's two groups, within reach of the other hold's
+    # select nfet
+    set tap $::substrate_tap
+    tapstrip_v psub $tap $switch_bottom [expr {$switch_bottom + 0.6}]
+    dict lappend legs vss [list $tap [expr {$switch_bottom + 0.6}]]
+
+    # plate nodes
+    foreach {net span} $plate_joins {
+        hwire m1 0.2 $strip {*}$span
+    }
+    foreach {net pad} $plate_pads {
+        lassign $pad x dir
+        # the stub runs along the gap to a point inside the plate's m4, which ends 2 um off
+        # the centre lines and 11.6 um out
+        set anchor [expr {($x < 0 ? -1 : 1) * min(max(abs($x), 2.3), 11.3)}]
+        hwire m4 0.4 0 $x $anchor
+        vwire m4 0.4 $anchor 0 [expr {$dir * 2.2}]
+        stack $x 0 m1
+        mark ${net}_$side m4 $x [expr {$dir * 1.2}]
+    }
+    foreach {net pad} $plate_pads {
+        lassign $pad x
+        if {$x != -3.1} {
+            vwire m1 0.26 $x 0 $strip
+        }
+    }
+
+    # u1's top plate crosses the centre line to the stacking switch, below the other hold's
+    set cross [expr {$side eq "a" ? 0.5 : 1.5}]
+    vwire m1 0.26 -3.1 0 $cross
+    via1 -3.1 $cross v h
+    hwire m2 0.26 $cross -3.1 3.58
+    via1 3.58 $cross v h
+    vwire m1 0.26 3.58 $cross $strip
+
+    # x between the select gates, and up to m4 on the centre line
+    hwire m2 0.26 $x_pad_y 0 2.62
+    foreach x {0.78 2.62} {
+        via1 $x $x_pad_y v h
+        vwire m1 0.26 $x $x_pad_y $strip
+    }
+    via3 0 $x_pad_y
+    rect m3 -0.3 [expr {$x_pad_y - 0.25}] 0.3 [expr {$x_pad_y + 0.25}]
+    via2 0 $x_pad_y
+
+    # bottom plates
+    foreach net {bottom2 bottom1} drop [list $bottom2_drop $bottom1_drop] {
+        lassign $drop x y join
+        via2 $x $y
+        hwire m2 0.26 $y $x $join
+        via1 $join $y v h
+        vwire m1 0.26 $join $y $strip
+        mark ${net}_$side m3 $x $y
+    }
+
+    # logic
+    set pins [dict create]
+    set list $drivers
+    if {$side eq "a"} {
+        lappend list {*}$pair_drivers
+    }
+    set frame [logic_frame $list]
+    set count 0
+    foreach {name kind inputs output} $list {
+        incr count [lindex [dict get $gate_kinds $kind] 1]
+    }
+    set first_column [expr {$logic_end - ($count - 1) * $column_pitch}]
+    set x $first_column
+    foreach {name kind inputs output} $list {
+        set x [logic_gate $name $kind $inputs $output $x $frame pins]
+    }
+    set last_column [expr {$x - $column_pitch}]
+    dict with frame {}
+    tapstrip nsub [expr {$first_column - 0.4}] $last_column $dvdd_rail
+    tapstrip psub [expr {$first_column - 0.4}] [expr {[dict get $risers vss] + 0.3}] $vss_rail
+    rect nwell [expr {$first_column - 0.85}] [expr {$dvdd_rail - 0.45}] [expr {$last_column + 0.55}] [expr {$pdiff_top + 0.42}]
+    hwire m1 0.34 $dvdd_rail $last_column [expr {$dvdd_riser + 0.2}]
+
+    # tracks
+    set tracks $shared_tracks
+    set free {}
+    set k 0
+    foreach net $drive_nets {
+        dict set tracks $net [expr {$track_base + (2 * $k + $parity) * $track_pitch}]
+        lappend free [expr {$track_base + (2 * $k + 1 - $parity) * $track_pitch}]
+        incr k
+    }
+    set next [expr {$track_base + 2 * $k * $track_pitch}]
+    foreach net [dict keys $pins] {
+        if {![dict exists $tracks $net]} {
+            if {[llength $free]} {
+                set free [lassign $free y]
+            } else {
+                set y $next
+                set next [expr {$next + $track_pitch}]
+            }
+            dict set tracks $net $y
+        }
+    }
+    if {$next > $preset_join - 0.8} {
+        error "the logic's tracks reach the top edge"
+    }
+
+    foreach net [dict keys $tracks] {
+        set y [dict get $tracks $net]
+        set low {}
+        set high {}
+        if {[dict exists $pins $net]} {
+            foreach p [dict get $pins $net] {
+                lassign $p px py
+                vwire m2 0.2 $px $py $y
+                via2 $px $y
+                lappend low $px
+            }
+        }
+        if {[dict exists $legs $net]} {
+            foreach p [dict get $legs $net] {
+                lassign $p px py
+                vwire m1 0.26 $px $py $y
+                via1 $px $y v h
+                lappend high $px
+            }
+        }
+        if {[dict exists $risers $net]} {
+            set rx [dict get $risers $net]
+            riser $rx [expr {[dict get $map_tracks $net] - $array_centre}] $y
+            via2 $rx $y
+            lappend high $rx
+        }
+        if {$net eq "dvdd"} {
+            lappend high $dvdd_riser
+        }
+        if {[llength $low] && [llength $high]} {
+            lappend low $track_change
+            lappend high $track_change
+            via2 $track_change $y
+        }
+        if {[llength $low]} {
+            set x1 [tcl::mathfunc::min {*}$low]
+            hwire m3 0.34 $y $x1 [expr {max([tcl::mathfunc::max {*}$low], $x1 + 0.8)}]
+        }
+        if {[llength $high]} {
+            hwire m2 0.26 $y [tcl::mathfunc::min {*}$high] [tcl::mathfunc::max {*}$high]
+        }
+    }
+
+    # rails to their risers
+    set vx [dict get $risers vss]
+    via1 $vx $vss_rail h v
+    via2 $vx $vss_rail
+    via3 $vx $vss_rail
+    riser $dvdd_riser $dvdd_rail $dvdd_join
+    via1 $dvdd_riser $dvdd_rail h v
+    via2 $dvdd_riser $dvdd_rail
+    via2 $dvdd_riser [dict get $tracks dvdd]
+    via3 $dvdd_riser [dict get $tracks dvdd]
+
+    # ports on the top edge
+    set ports {trk sel lift preset}
+    if {$side eq "a"} {
+        lappend ports lclk sample
+    }
+    foreach net $ports {
+        # an output's riser leaves from its last strip, clear of the input beside it
+        set x [lindex [dict get $pins $net] [expr {$net eq "sample" ? "end" : 0}] 0]
+        set y [dict get $tracks $net]
+        if {$net eq "preset"} {
+            riser $x $y $preset_join
+        } else {
+            riser $x $y $port_edge {1 0}
+            terminal [expr {$net in {lclk sample} ? $net : "${net}_$side"}] m4 $x $port_edge
+        }
+    }
+    return [list [tx [lindex [dict get $pins preset] 0 0]] [tx $dvdd_riser]]
+}
+
+# rows of the logic, from the widest devices of the gates drawn
+proc logic_frame {gates} {
+    global vss_rail gate_kinds
+    set wn 0
+    set wp 0
+    foreach {name kind inputs output} $gates {
+        set spec [dict get $gate_kinds $kind]
+        set wn [expr {max($wn, [lindex $spec 2])}]
+        set wp [expr {max($wp, [lindex $spec 3])}]
+    }
+    set ndiff_bottom [expr {$vss_rail - 0.6 - $wn}]
+    set pdiff_top [expr {$ndiff_bottom - 1.2}]
+    return [dict create vss_rail $vss_rail ndiff_bottom $ndiff_bottom \
+                pin_zone [expr {$ndiff_bottom - 0.6}] pdiff_top $pdiff_top \
+                dvdd_rail [expr {$pdiff_top - $wp - 0.6}]]
 }
 
 # map cell
-# x's capacitance shares the held charge, so x runs alone on m4 at the top of the channel; y
-# has wider spaces, with vss and vdda beside it to keep it off x and the ladder's taps
+# y has wider spaces, with vss and vdda beside it to keep it off the ladder's taps
 set map_tracks {
-    x -2.2 vss -3.4 y -4.4 vdda -5.8 vshift -6.6 vstart -7.4 bias -8.2 source2 -9.0
+    vss -3.4 y -4.4 vdda -5.8 vshift -6.6 vstart -7.4 bias -8.2 source2 -9.0
     source3 -9.8 foot -10.6
 }
-set gate_tracks {x -18.0 vc -18.8 wake -19.6 bias -20.4}
-set channel_links {x 2.5 bias 17.3}
+set gate_tracks {vc -18.8 wake -19.6 bias -20.4}
+set channel_links {bias 17.3}
 set device_y -14.0
+set upper_y 1.2
 set resistor_y -21.8
 set resistor_pitch 1.6
-set bottom_ports {vss -5.5 vdda -4.5 vstart -3.5 vshift -2.5 y -1.5 x 2.5 vc -9.5 wake 21.0}
+set bottom_ports {vss -5.5 vdda -4.5 vstart -3.5 vshift -2.5 y -1.5 vc -9.5 wake 21.0}
 
+# returns the y of the bar that joins the gates on x, whose centre is on x = 0
 proc map_cell {} {
-    global map_devices map_tracks gate_tracks channel_links device_y resistor_y resistor_pitch bottom_ports pin terms
+    global map_devices map_tracks gate_tracks channel_links device_y upper_y resistor_y \
+        resistor_pitch bottom_ports pin terms risers columns
     unset -nocomplain ::pin ::terms
     set nets [dict create]
     set gates [dict create]
@@ -469,7 +668,8 @@ proc map_cell {} {
         lassign $placement kind x row
         switch $kind {
             mos - iso {
-                mos $name $type $w $l $nf $x $device_y down
+                set y [expr {$row eq "upper" ? $upper_y : $device_y}]
+                mos $name $type $w $l $nf $x $y [expr {$row eq "upper" ? "up" : "down"}]
                 lassign $terminals a b g body
                 dict lappend nets $a {*}$terms($name.a)
                 dict lappend nets $b {*}$terms($name.b)
@@ -481,11 +681,19 @@ proc map_cell {} {
                     if {$body ne [dict get {pfet vdda nfet vss} $well]} {
                         error "$name: a body on $body needs a well of its own"
                     }
-                    dict lappend spans $well [expr {$x - $half}] [expr {$x + $half}]
+                    if {$row eq "upper"} {
+                        set tap [expr {$x - $half - 0.6}]
+                        tapstrip_v psub $tap [expr {$y - 0.6}] [expr {$y + 0.6}]
+                        set pin($name.tap) [list $tap [expr {$y - 0.5}]]
+                        via1 {*}$pin($name.tap)
+                        dict lappend nets vss $name.tap
+                    } else {
+                        dict lappend spans $well [expr {$x - $half}] [expr {$x + $half}]
+                    }
                 }
                 if {$kind eq "iso"} {
                     # isolated p-well: deep n-well with its n-well ring on vdda, body tapped inside
-                    set box [list [expr {$x - 3.3}] [expr {$device_y - 2.8}] [expr {$x + 2.3}] [expr {$device_y + 2.8}]]
+                    set box [list [expr {$x - 3.3}] [expr {$y - 2.8}] [expr {$x + 2.3}] [expr {$y + 2.8}]]
                     box values {*}[lmap v $box {um $v}]
                     sky130::deep_nwell_draw
                     set ring_y [expr {[lindex $box 3] + 0.03}]
@@ -494,8 +702,8 @@ proc map_cell {} {
                     via1 {*}$pin($name.ring) h v
                     dict lappend nets vdda $name.ring
                     set tap [expr {$x - 1.5}]
-                    tapstrip_v psub $tap [expr {$device_y - 0.6}] [expr {$device_y + 0.6}]
-                    set pin($name.body) [list $tap [expr {$device_y + 0.5}]]
+                    tapstrip_v psub $tap [expr {$y - 0.6}] [expr {$y + 0.6}]
+                    set pin($name.body) [list $tap [expr {$y - 0.5}]]
                     via1 {*}$pin($name.body)
                     dict lappend nets $body $name.body
                 }
@@ -532,9 +740,6 @@ proc map_cell {} {
     dict lappend nets vdda well.tap
     set left [expr {[tcl::mathfunc::min {*}[dict get $spans nfet]] - 0.2}]
     set right [expr {[tcl::mathfunc::max {*}[dict get $spans nfet]] + 0.2}]
-    if {$left < 3.5} {
-        error "the substrate tap rail under the nfets would cross the isolated well"
-    }
     set rail [expr {$device_y - 3.5}]
     tapstrip psub $left $right $rail
     set pin(sub.tap) [list [expr {$left - 0.2}] $rail]
@@ -559,16 +764,10 @@ proc map_cell {} {
     }
     foreach {net y} $map_tracks {
         set extra [lmap {name x} [concat $bottom_ports $channel_links] {expr {$name eq $net ? $x : [continue]}}]
-        foreach side {a b} {
-            if {[dict exists $::down_x $net]} {
-                lappend extra [expr {[dict get $::gap $side] + ($side eq "a" ? 1 : -1) * [dict get $::down_x $net]}]
-            }
+        if {[dict exists $risers $net]} {
+            lappend extra [dict get $risers $net] [expr {-[dict get $risers $net]}]
         }
-        if {$net eq "vss"} { lappend extra [lindex $::columns 0] }
-        if {$net eq "x"} {
-            hwire m4 0.3 $y [tcl::mathfunc::min {*}$extra] [tcl::mathfunc::max {*}$extra]
-            continue
-        }
+        if {$net eq "vss"} { lappend extra [lindex $columns 0] }
         track $y [expr {[dict exists $nets $net] ? [dict get $nets $net] : {}}] $extra
     }
     foreach {net y} $gate_tracks {
@@ -576,8 +775,22 @@ proc map_cell {} {
         track $y [dict get $gates $net] $extra
     }
     foreach {net x} $channel_links {
-        riser $x [dict get $map_tracks $net] [dict get $gate_tracks $net] [list [expr {$net ne "x"}] 1]
+        riser $x [dict get $map_tracks $net] [dict get $gate_tracks $net]
     }
+
+    # x: the gates joined on m2 above the upper row
+    set tops [lmap p [dict get $gates x] {lindex $pin($p) 1}]
+    set bar [expr {[tcl::mathfunc::max {*}$tops] + 0.5}]
+    set spots {0}
+    foreach p [dict get $gates x] {
+        lassign $pin($p) px py
+        vwire m2 0.2 $px $py $bar
+        lappend spots $px
+    }
+    hwire m2 0.26 $bar [tcl::mathfunc::min {*}$spots] [tcl::mathfunc::max {*}$spots]
+    via2 0 $bar
+    via3 0 $bar
+    rect m3 -0.3 [expr {$bar - 0.25}] 0.3 [expr {$bar + 0.25}]
 
     # ports at the bottom edge
     set edge [expr {$resistor_y - $last_row * $resistor_pitch}]
@@ -586,29 +799,32 @@ proc map_cell {} {
         riser $x $y $edge {1 0}
         terminal $net m4 $x $edge
     }
+    return $bar
 }
 
 # core
-set top_ports {trk 43.0 sel 43.0 lift 43.0 preset 41.0 dvdd 41.8}
-
 load chaos_core -silent
-map_cell
+set bar [map_cell]
+set yo $array_centre
 capacitors
 set joins {}
 foreach side {a b} sign {1 -1} {
     set xs $sign
-    set xo [dict get $gap $side]
     lappend joins [hold $side]
     set xs 1
-    set xo 0
 }
 foreach net {preset dvdd} column {0 1} {
-    set y [dict get $top_ports $net]
+    set y [dict get [list preset $preset_join dvdd $dvdd_join] $net]
     set x1 [lindex $joins 0 $column]
     set x2 [lindex $joins 1 $column]
     hwire m3 0.3 $y $x1 $x2
     terminal $net m3 [expr {($x1 + $x2) / 2.0}] $y
 }
+
+# x runs alone down the centre line from the select gates to the gates of m1 and m2
+set yo 0
+vwire m4 0.3 0 $bar [expr {$array_centre + $x_pad_y}]
+terminal x m4 0 [expr {$bar + 1.0}]
 
 # output
 select top cell
