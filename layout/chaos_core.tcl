@@ -322,7 +322,7 @@ set switch_bottom 2.0
 # contact side, whose m2 then runs under the plate's own m3
 set plate_joins {top2 {1.22 2.18} bottom2 {4.02 4.98} top2 {6.82 9.18} top1 {-14.78 -12.42} bottom1 {-17.58 -16.62}}
 set plate_pads {top2 {1.7 -1} top2 {7.3 -1} top1 {-12.9 1} top1 {-3.1 1}}
-set x_pad_y 1.0
+set x_pad_y 1.75
 set bottom2_drop {12.2 -1.85 4.5}
 set bottom1_drop {-12.2 1.85 -17.1}
 
@@ -443,10 +443,10 @@ proc hold {side} {
     }
     set strip [expr {$switch_bottom + 0.21}]
 
-    # select pfets: one well across the centre, tapped between them
-    rect nwell -0.1 [expr {$switch_bottom - 0.45}] 1.6 [expr {$switch_bottom + 1.3}]
-    tapstrip_v nsub 0 [expr {$switch_bottom + 0.2}] [expr {$switch_bottom + 0.64}]
-    dict lappend legs dvdd [list 0 [expr {$switch_bottom + 0.64}]]
+    # select pfets: one well across the centre, tapped above them, away from x
+    rect nwell -0.1 [expr {$switch_bottom - 0.45}] 1.6 [expr {$switch_bottom + 2.0}]
+    tapstrip_v nsub 0 [expr {$switch_bottom + 1.1}] [expr {$switch_bottom + 1.5}]
+    dict lappend legs dvdd [list 0 [expr {$switch_bottom + 1.5}]]
 
     # substrate tap between the hold's two groups, within reach of the other hold's
     # select nfet
@@ -475,11 +475,12 @@ proc hold {side} {
         }
     }
 
-    # u1's top plate crosses the centre line to the stacking switch, below the other hold's
-    set cross [expr {$side eq "a" ? 0.5 : 1.5}]
+    # u1's top plate crosses the centre line to the stacking switch, hold a's above the
+    # pads in the gap and hold b's below them
+    set cross [expr {$side eq "a" ? 0.5 : -0.55}]
     vwire m1 0.26 -3.1 0 $cross
     via1 -3.1 $cross v h
-    hwire m2 0.26 $cross -3.1 3.58
+    hwire m2 0.2 $cross -3.1 3.58
     via1 3.58 $cross v h
     vwire m1 0.26 3.58 $cross $strip
 
@@ -834,34 +835,58 @@ cd $out
 writeall force
 
 # node capacitance
-# the flat extraction's coupling and substrate capacitances, summed for each node; the
-# substrate is tied to vss, so vss counts as ground
-file mkdir extract
-extract path extract
-extract all
-ext2spice hierarchy off
-ext2spice cthresh 0
-ext2spice -p extract -o extract/chaos_core.spice
-set ground [dict create]
-set total [dict create]
-set netlist [open extract/chaos_core.spice]
-while {[gets $netlist line] >= 0} {
-    if {![regexp {^C\S+\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> first second value]} {
-        continue
-    }
-    foreach {net other} [list $first $second $second $first] {
-        dict set total $net [expr {([dict exists $total $net] ? [dict get $total $net] : 0.0) + $value}]
-        if {$other in {vss VSUBS}} {
-            dict set ground $net [expr {([dict exists $ground $net] ? [dict get $ground $net] : 0.0) + $value}]
+# the flat extraction's coupling and substrate capacitances, summed for each node, at the
+# typical and the low capacitance of the wiring; the substrate is tied to vss, so vss counts
+# as ground. A plate's load leaves out its own unit's other plate, which only adds to the
+# unit, and for the stack's middle nodes the node across the stacking switch
+proc node_capacitance {style tag} {
+    file mkdir extract
+    extract style $style
+    extract path extract
+    extract all
+    ext2spice hierarchy off
+    ext2spice cthresh 0
+    ext2spice -p extract -o extract/chaos_core.spice
+    set coupling [dict create]
+    set netlist [open extract/chaos_core.spice]
+    while {[gets $netlist line] >= 0} {
+        if {[regexp {^C\S+\s+(\S+)\s+(\S+)\s+([0-9.eE+-]+)f} $line -> first second value]} {
+            foreach {net other} [list $first $second $second $first] {
+                if {![dict exists $coupling $net]} {
+                    dict set coupling $net {}
+                }
+                dict update coupling $net row {
+                    dict set row $other [expr {([dict exists $row $other] ? [dict get $row $other] : 0.0) + $value}]
+                }
+            }
         }
     }
-}
-close $netlist
-foreach net {x y top2_a top2_b top1_a bottom2_a top1_b bottom2_b} {
-    if {![dict exists $total $net]} {
-        error "extraction: no capacitance found on $net"
+    close $netlist
+    set partners {
+        x {} y {}
+        top1_a {bottom1_a bottom2_a} bottom2_a {top2_a top1_a} top2_a {bottom2_a x}
+        top1_b {bottom1_b bottom2_b} bottom2_b {top2_b top1_b} top2_b {bottom2_b x}
     }
-    set to_ground [expr {[dict exists $ground $net] ? [dict get $ground $net] : 0.0}]
-    puts [format "extracted %-9s ground %6.2f fF  total %6.2f fF" $net $to_ground [dict get $total $net]]
+    foreach {net skip} $partners {
+        if {![dict exists $coupling $net]} {
+            error "extraction: no capacitance found on $net"
+        }
+        set ground 0.0
+        set total 0.0
+        set load 0.0
+        dict for {other value} [dict get $coupling $net] {
+            set total [expr {$total + $value}]
+            if {$other in {vss VSUBS}} {
+                set ground [expr {$ground + $value}]
+            }
+            if {$other ni $skip} {
+                set load [expr {$load + $value}]
+            }
+        }
+        puts [format "extracted %-9s %-7s ground %6.2f fF  total %6.2f fF  load %6.2f fF" \
+                  $net $tag $ground $total $load]
+    }
 }
+node_capacitance ngspice typical
+node_capacitance ngspice(lrlc) low
 quit -noprompt
