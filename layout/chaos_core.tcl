@@ -40,10 +40,14 @@ set drivers {
     dh2  inv   highb          highd
 }
 
-# drivers of the pair, drawn beside hold a's
+# drivers of the pair, drawn beside hold a's; they reach a hold's own net as NET_a or NET_b
 set pair_drivers {
     dsa  inv   lclk           sample
 }
+
+# ports of each hold, named NET_a and NET_b at the top, and of the pair
+set hold_ports {trk sel lift}
+set pair_ports {preset lclk sample}
 
 # gate kinds: the stack in series (n for nand, p for nor), inputs, nfet and pfet widths
 set gate_kinds {
@@ -331,7 +335,12 @@ set bottom1_drop {-12.2 1.85 -17.1}
 set shared_tracks {vss 4.0 dvdd 4.8 y 5.6 vstart 6.4 vshift 7.2}
 set track_base 8.0
 set track_pitch 0.8
-set drive_nets {trkd trkb presetd seld selb restd low high}
+set drive_nets {}
+foreach {name type w x gate a b} $switches {
+    if {$gate ni $drive_nets} {
+        lappend drive_nets $gate
+    }
+}
 
 # risers from the map channel, the dvdd riser, the change from m3 to m2 and the logic's end
 set risers {vss -28.2 y -29.0 vstart -29.8 vshift -30.6}
@@ -343,10 +352,8 @@ set column_pitch 1.4
 # logic rows, nfets on top
 set vss_rail 3.3
 
-# top edge
-set preset_join 26.4
-set dvdd_join 27.2
-set port_edge 28.0
+# lines across the top that join the holds' risers, clear of the array's capm
+set join_floor 26.4
 
 proc switch_device {name type w x} {
     global switch_bottom
@@ -422,12 +429,95 @@ proc logic_gate {name kind inputs output first frame pinsVar} {
     return [expr {$first + $count * $::column_pitch}]
 }
 
+# the gates drawn beside a hold, with the pair's references to hold a's nets made local
+proc hold_gates {side} {
+    global drivers pair_drivers
+    set gates $drivers
+    if {$side eq "a"} {
+        foreach {name kind inputs output} $pair_drivers {
+            set local {}
+            foreach net [concat $inputs [list $output]] {
+                lappend local [expr {[regexp {^(.+)_a$} $net -> base] ? $base : $net}]
+            }
+            lappend gates $name $kind [lrange $local 0 end-1] [lindex $local end]
+        }
+    }
+    return $gates
+}
+
+# nets of a hold that reach the join lines: the pair's ports and hold b's nets that the
+# pair's gates use
+proc hold_joins {side nets} {
+    global pair_drivers pair_ports
+    set joins {}
+    foreach net $nets {
+        if {$net in $pair_ports} {
+            dict set joins $net $net
+        }
+    }
+    if {$side eq "b"} {
+        foreach {name kind inputs output} $pair_drivers {
+            foreach net [concat $inputs [list $output]] {
+                if {[regexp {^(.+)_b$} $net -> base] && $base in $nets} {
+                    dict set joins $base $net
+                }
+            }
+        }
+    } else {
+        foreach net $nets {
+            if {[string match *_b $net]} {
+                dict set joins $net $net
+            }
+        }
+    }
+    return $joins
+}
+
+# nets of a list of gates, in order of use
+proc gate_nets {gates} {
+    set nets {}
+    foreach {name kind inputs output} $gates {
+        foreach net [concat $inputs [list $output]] {
+            if {$net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# tracks of a hold: shared, its drive nets on its own alternate tracks, then the logic's
+# other nets on the other hold's tracks and above
+proc hold_tracks {side} {
+    global shared_tracks drive_nets track_base track_pitch
+    set parity [expr {$side eq "a" ? 0 : 1}]
+    set tracks $shared_tracks
+    set free {}
+    set k 0
+    foreach net $drive_nets {
+        dict set tracks $net [expr {$track_base + (2 * $k + $parity) * $track_pitch}]
+        lappend free [expr {$track_base + (2 * $k + 1 - $parity) * $track_pitch}]
+        incr k
+    }
+    set next [expr {$track_base + 2 * $k * $track_pitch}]
+    foreach net [gate_nets [hold_gates $side]] {
+        if {![dict exists $tracks $net]} {
+            if {[llength $free]} {
+                set free [lassign $free y]
+            } else {
+                set y $next
+                set next [expr {$next + $track_pitch}]
+            }
+            dict set tracks $net $y
+        }
+    }
+    return $tracks
+}
+
 proc hold {side} {
     global switches switch_bottom plate_joins plate_pads x_pad_y bottom2_drop bottom1_drop \
-        shared_tracks track_base track_pitch drive_nets risers dvdd_riser track_change \
-        logic_end column_pitch vss_rail drivers pair_drivers gate_kinds map_tracks \
-        array_centre preset_join dvdd_join port_edge
-    set parity [expr {$side eq "a" ? 0 : 1}]
+        risers dvdd_riser track_change logic_end column_pitch vss_rail gate_kinds map_tracks \
+        array_centre join_lines port_edge hold_ports
     unset -nocomplain ::pin
     set legs [dict create]
 
@@ -506,10 +596,7 @@ proc hold {side} {
 
     # logic
     set pins [dict create]
-    set list $drivers
-    if {$side eq "a"} {
-        lappend list {*}$pair_drivers
-    }
+    set list [hold_gates $side]
     set frame [logic_frame $list]
     set count 0
     foreach {name kind inputs output} $list {
@@ -528,29 +615,7 @@ proc hold {side} {
     hwire m1 0.34 $dvdd_rail $last_column [expr {$dvdd_riser + 0.2}]
 
     # tracks
-    set tracks $shared_tracks
-    set free {}
-    set k 0
-    foreach net $drive_nets {
-        dict set tracks $net [expr {$track_base + (2 * $k + $parity) * $track_pitch}]
-        lappend free [expr {$track_base + (2 * $k + 1 - $parity) * $track_pitch}]
-        incr k
-    }
-    set next [expr {$track_base + 2 * $k * $track_pitch}]
-    foreach net [dict keys $pins] {
-        if {![dict exists $tracks $net]} {
-            if {[llength $free]} {
-                set free [lassign $free y]
-            } else {
-                set y $next
-                set next [expr {$next + $track_pitch}]
-            }
-            dict set tracks $net $y
-        }
-    }
-    if {$next > $preset_join - 0.8} {
-        error "the logic's tracks reach the top edge"
-    }
+    set tracks [hold_tracks $side]
 
     foreach net [dict keys $tracks] {
         set y [dict get $tracks $net]
@@ -600,29 +665,42 @@ proc hold {side} {
     via1 $vx $vss_rail h v
     via2 $vx $vss_rail
     via3 $vx $vss_rail
-    riser $dvdd_riser $dvdd_rail $dvdd_join
+    riser $dvdd_riser $dvdd_rail [dict get $join_lines dvdd]
+    lappend ::join_spots(dvdd) [tx $dvdd_riser]
     via1 $dvdd_riser $dvdd_rail h v
     via2 $dvdd_riser $dvdd_rail
     via2 $dvdd_riser [dict get $tracks dvdd]
     via3 $dvdd_riser [dict get $tracks dvdd]
 
-    # ports on the top edge
-    set ports {trk sel lift preset}
-    if {$side eq "a"} {
-        lappend ports lclk sample
-    }
-    foreach net $ports {
-        # an output's riser leaves from its last strip, clear of the input beside it
-        set x [lindex [dict get $pins $net] [expr {$net eq "sample" ? "end" : 0}] 0]
+    # risers to the top edge and to the join lines, each from a pin clear of the others
+    set joins [hold_joins $side [dict keys $pins]]
+    set used {}
+    foreach net [dict keys $pins] {
+        if {$net ni $hold_ports && ![dict exists $joins $net]} {
+            continue
+        }
+        set x {}
+        foreach p [dict get $pins $net] {
+            set px [lindex $p 0]
+            if {[lsearch -exact [lmap u $used {expr {abs($u - $px) < 0.7}}] 1] < 0} {
+                set x $px
+                break
+            }
+        }
+        if {$x eq ""} {
+            error "$net: no pin clear of the other risers"
+        }
+        lappend used $x
         set y [dict get $tracks $net]
-        if {$net eq "preset"} {
-            riser $x $y $preset_join
-        } else {
+        if {$net in $hold_ports} {
             riser $x $y $port_edge {1 0}
-            terminal [expr {$net in {lclk sample} ? $net : "${net}_$side"}] m4 $x $port_edge
+            terminal ${net}_$side m4 $x $port_edge
+        } else {
+            set line [dict get $joins $net]
+            riser $x $y [dict get $join_lines $line]
+            lappend ::join_spots($line) [tx $x]
         }
     }
-    return [list [tx [lindex [dict get $pins preset] 0 0]] [tx $dvdd_riser]]
 }
 
 # rows of the logic, from the widest devices of the gates drawn
@@ -656,7 +734,7 @@ set resistor_y -21.8
 set resistor_pitch 1.6
 set bottom_ports {vss -5.5 vdda -4.5 vstart -3.5 vshift -2.5 y -1.5 vc -9.5 wake 21.0}
 
-# returns the y of the bar that joins the gates on x, whose centre is on x = 0
+# returns the y of the m4 bar that joins the gates on x, which passes x = 0
 proc map_cell {} {
     global map_devices map_tracks gate_tracks channel_links device_y upper_y resistor_y \
         resistor_pitch bottom_ports pin terms risers columns
@@ -779,19 +857,18 @@ proc map_cell {} {
         riser $x [dict get $map_tracks $net] [dict get $gate_tracks $net]
     }
 
-    # x: the gates joined on m2 above the upper row
+    # x: the gates joined on m4, clear of the devices' own nets
     set tops [lmap p [dict get $gates x] {lindex $pin($p) 1}]
-    set bar [expr {[tcl::mathfunc::max {*}$tops] + 0.5}]
+    set bar [tcl::mathfunc::max {*}$tops]
     set spots {0}
     foreach p [dict get $gates x] {
         lassign $pin($p) px py
-        vwire m2 0.2 $px $py $bar
+        via2 $px $py
+        via3 $px $py
+        vwire m4 0.3 $px $py $bar
         lappend spots $px
     }
-    hwire m2 0.26 $bar [tcl::mathfunc::min {*}$spots] [tcl::mathfunc::max {*}$spots]
-    via2 0 $bar
-    via3 0 $bar
-    rect m3 -0.3 [expr {$bar - 0.25}] 0.3 [expr {$bar + 0.25}]
+    hwire m4 0.3 $bar [tcl::mathfunc::min {*}$spots] [tcl::mathfunc::max {*}$spots]
 
     # ports at the bottom edge
     set edge [expr {$resistor_y - $last_row * $resistor_pitch}]
@@ -808,18 +885,40 @@ load chaos_core -silent
 set bar [map_cell]
 set yo $array_centre
 capacitors
-set joins {}
+
+# join lines above the highest track of either hold
+set top 0
+set lines {dvdd}
+foreach side {a b} {
+    set tracks [hold_tracks $side]
+    set top [expr {max($top, [tcl::mathfunc::max {*}[dict values $tracks]])}]
+    set pins [gate_nets [hold_gates $side]]
+    foreach {net line} [hold_joins $side $pins] {
+        if {$line ni $lines} {
+            lappend lines $line
+        }
+    }
+}
+set y [expr {max($join_floor, $top + 1.2)}]
+set join_lines {}
+foreach line $lines {
+    dict set join_lines $line $y
+    set y [expr {$y + 0.8}]
+}
+set port_edge $y
+
 foreach side {a b} sign {1 -1} {
     set xs $sign
-    lappend joins [hold $side]
+    hold $side
     set xs 1
 }
-foreach net {preset dvdd} column {0 1} {
-    set y [dict get [list preset $preset_join dvdd $dvdd_join] $net]
-    set x1 [lindex $joins 0 $column]
-    set x2 [lindex $joins 1 $column]
+foreach {line y} $join_lines {
+    set x1 [tcl::mathfunc::min {*}$join_spots($line)]
+    set x2 [expr {max([tcl::mathfunc::max {*}$join_spots($line)], $x1 + 0.8)}]
     hwire m3 0.3 $y $x1 $x2
-    terminal $net m3 [expr {($x1 + $x2) / 2.0}] $y
+    if {$line eq "dvdd" || $line in $pair_ports} {
+        terminal $line m3 [expr {($x1 + $x2) / 2.0}] $y
+    }
 }
 
 # x runs alone down the centre line from the select gates to the gates of m1 and m2
