@@ -9,8 +9,8 @@
 set map_devices {
     m3   pfet_01v8_lvt  4     0.35  2   {mos -14}         {vdda y vc vdda}
     mb   pfet_01v8_lvt  1     0.35  1   {mos -11.5}       {vdda bias vc vdda}
-    m1   nfet_01v8_lvt  2     0.35  1   {iso 3.8 upper}   {vdda y x y}
-    m2   nfet_01v8_lvt  2     0.35  1   {mos -2.7 upper}  {source2 y x vss}
+    m1   nfet_01v8_lvt  2     0.35  1   {iso -3.8 upper}  {vdda y x y}
+    m2   nfet_01v8_lvt  2     0.35  1   {mos 2.7 upper}   {source2 y x vss}
     ml   nfet_01v8_lvt  40    0.35  8   {mos 11.5}        {foot source3 bias vss}
     md   nfet_01v8_lvt  1     0.35  1   {mos 16}          {bias foot bias vss}
     mf   nfet_01v8      4     0.15  1   {mos 18.5}        {vss foot wake vss}
