@@ -35,8 +35,8 @@ stacks its two sampling capacitors on a small lift, so the loop has a gain of ab
 | block | file | ports |
 |---|---|---|
 | map cell | `circuits/map_cell.sp` | `x y vc vdda wake vss` |
-| hold pair | `circuits/th_pair.sp` | `y x vshift vstart preset trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
-| core | `circuits/chaos_core.sp` | `x y vc vshift vstart preset vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
+| hold pair | `circuits/th_pair.sp` | `y x vshift vstart preset lclk sample trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
+| core | `circuits/chaos_core.sp` | `x y vc vshift vstart preset lclk sample vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
 | latch | `circuits/latch.sp` | `inp inn clk q qb dvdd vss` |
 | bias ladder | `circuits/vc_ladder.sp` | `vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss` |
 | analog top | `circuits/alfin_chaos.sp` | `vdda dvdd vss enable clk t0 t1 t2 t3 enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk q` |
@@ -102,7 +102,8 @@ then the pending list):
 `make sweep-trim` runs the map bench at the 16 trim codes on every corner and writes
 `doc/trim-sweep.md`; `make crossings` runs each block's shortest bench and the whole circuit at
 the process, supply and temperature crossings and writes `doc/crossings.md`; `make layout`
-draws the core into `build/layout/chaos_core.gds`; `make flow` takes the logic through the stock
+draws the core into `build/layout/chaos_core.gds` and prints the extracted capacitance of x, y
+and the holds' plate nodes; `make flow` takes the logic through the stock
 OpenROAD flow on sky130hd into `build/flow` in about 80 s and prints the router's violations and
 each corner's slack; `make plots` draws the datasheet's map plots into `doc/` from the mapdc run
 folders of a signoff run (`MAPDC=` names their folder, and `MODEL_RUNS=` adds the model's

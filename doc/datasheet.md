@@ -35,7 +35,7 @@ and logic rows.
 | block | contents | netlist in the reference run |
 |---|---|---|
 | map cell (`map_cell`) | M2 (nfet_01v8_lvt 2/0.35) pulls y down through 20 kohm of res_high_po and an lvt limiter that carries ten times M3's current. M1 (nfet_01v8_lvt 2/0.35, body on its source in an isolated p-well) follows x onto y past the vertex. The load is M3 (pfet_01v8_lvt 4/0.35, gate `vc`) beside a 200 kohm res_high_po pull-up. An nfet_01v8 footer is gated by `wake`. | extracted, in the drawn core |
-| hold pair (`th_pair`) | Two holds, each of two 7 um cap_mim_m3_1 units (about 102 fF each at typical). Both units track y in parallel and, when the hold drives x, are stacked on the `vshift` tap, so x is about 2y + vshift less the charge shared with x. nfet_01v8 track switches with half-size dummies, preset switches to `vstart`, an nfet and pfet select gate, and break-before-make bottom-plate drivers on DVDD. | extracted, in the drawn core |
+| hold pair (`th_pair`) | Two holds, each of two 10 um cap_mim_m3_1 units (about 208 fF each at typical). Both units track y in parallel and, when the hold drives x, are stacked on the `vshift` tap, so x is about 2y + vshift less the charge shared with x. nfet_01v8 track switches with half-size dummies, preset switches to `vstart`, an nfet and pfet select gate, and break-before-make bottom-plate drivers on DVDD. | extracted, in the drawn core |
 | latch (`latch`) | PMOS-input StrongARM on DVDD with pfet_01v8 5/1 inputs. Both inputs are sampled onto equal 50 fF capacitors before the tail turns on, so the kickback stays off y. It fires 2.8 ns after `lclk` rises at tt. | schematic |
 | bias ladder (`vc_ladder`) | A string of 21 units of 25 kohm res_high_po from VDDA to an lvt diode. The trim tree picks one of taps 5 to 20 for a replica of M2 and M3, which sets `vc` so that M3 carries what M2 carries at that tap. A divider from the diode gives `vshift`, `vstart` and `vref` at 0.30, 0.65 and 0.85 of the diode voltage. nfet_01v8 footer. | schematic |
 | logic (`alfin_logic`) | Enable synchroniser, settle sequencer, ping-pong switch phases, start-up and online health test. | RTL, through d_cosim under Icarus in the whole-circuit runs |

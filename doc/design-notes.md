@@ -10,7 +10,7 @@ extracted.
 
 ## Map cell, holds and bias
 
-Each hold samples y on two 7 um MIM units (102 fF each at typical) and, when it drives x, stacks
+Each hold samples y on two 10 um MIM units (208 fF each at typical) and, when it drives x, stacks
 them on the vshift tap, so the next x is about 2y + vshift less the charge that the stack shares
 with x. In the map cell M2 (nfet_01v8_lvt 2/0.35) pulls y down through 20 kohm of res_high_po
 and an lvt limiter that carries ten times M3's current, M1 (2/0.35, body on its source) follows
