@@ -27,9 +27,12 @@ build/rtl/alfin_cosim.vvp: $(LOGIC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $(LOGIC)
 
-# magic goes on after an error in the script, so the log is searched as well
+# the size and the extracted capacitances are printed from the log on every call
 layout: build/layout/chaos_core.gds
+	@grep '^chaos_core size' build/layout/magic.log
+	@grep '^extracted ' build/layout/magic.log
 
+# magic goes on after an error in the script, so the log is searched as well
 build/layout/chaos_core.gds: layout/chaos_core.tcl
 	@mkdir -p $(@D)
 	@rm -f $@
@@ -37,8 +40,6 @@ build/layout/chaos_core.gds: layout/chaos_core.tcl
 	    if [ ! -s $@ ] || grep -q '^Error' build/layout/magic.log; then \
 	        cat build/layout/magic.log; rm -f $@; echo "make: the layout script failed" >&2; exit 1; \
 	    fi
-	@grep '^chaos_core size' build/layout/magic.log
-	@grep '^extracted ' build/layout/magic.log
 
 doc/chaos_core_layout.png: build/layout/chaos_core.gds layout/plot.py
 	$(PYTHON) layout/plot.py $< $@

@@ -470,10 +470,12 @@ The first 64 bits taken with `ready` high at tt in the reference run were these:
 
 ![Layout of the drawn core](chaos_core_layout.png)
 
-Figure 3. The drawn core, 122.38 x 73.10 um, drawn by `layout/plot.py` from the GDS that
-`layout/chaos_core.tcl` writes. The image was committed with the layout script at revision
-adac595, and the script is unchanged up to the reference run. Both holds' switches are drawn
-alike and placed symmetrically about the capacitor array.
+Figure 3. The drawn core, 117.90 x 88.70 um as `make layout` prints it, drawn by
+`layout/plot.py` from the GDS that `layout/chaos_core.tcl` writes; the image is committed with
+the script that draws it. The four hold units are the inner four of the capacitor array, with
+the select, stacking and track switches of both holds in one row under its centre, and x runs
+down the array's centre line to M1 and M2 just below it. Each hold's drivers sit beside the
+array, hold a's on the left and hold b's, mirrored, on the right.
 
 ## Crossings
 

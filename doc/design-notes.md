@@ -102,6 +102,59 @@ reaches about 1.75, and more is not better: the vertex, rounded
 over a fixed 75 mV or so of x, takes a smaller share of a wider orbit, and the follower's 0.65
 to 0.78 becomes a rising branch of 1.2 to 1.5.
 
+### The redrawn core
+
+The second layout keeps the 2 x 2 common-centroid array and its ring of dummies but is built
+around x and the stack's middle nodes. The units are 10 um squares. Every switch of both holds
+sits in one row under the upper half of the array, next to its centre: the two select gates
+straddle the centre line in one n-well, each hold's stacking and reset switches come next, then
+the track and preset switches of its lower unit, and the switches on its upper unit's nodes are
+mirrored into the other half of the row. The top plates come down through pads in the horizontal
+gap between the hold units, which is 3.2 um wide so that the m3 of a pad stays 1.34 um from
+every capm, and each bottom plate is taken down beside its contact strip, the one place where a
+via2 clears the capm. x rises from the select gates to m4 on the centre line and runs alone down
+the vertical gap to M1 and M2, which sit in a row of their own just below the array. The two
+units of a hold are diagonal, so the holds' straps from u1's top plate to the stacking switch
+cross at the centre, on m2 at either side of the pads.
+
+`make layout` extracts the core with Magic at the typical and the low wiring capacitance. A plate
+node's load leaves out its own unit's other plate, whose capacitance only adds to the unit, and
+for the middle nodes the node across the stacking switch. Hold b's figures are within 0.1 fF of
+hold a's. At revision 545d494:
+
+| node | typical total (fF) | typical load (fF) | low total (fF) | low load (fF) |
+|---|---|---|---|---|
+| x | 6.34 | 6.34 | 4.99 | 4.99 |
+| y | 48.49 | 48.49 | 39.33 | 39.33 |
+| top1 (u1's top plate) | 14.39 | 4.24 | 10.45 | 3.45 |
+| bottom2 (u2's bottom plate) | 15.65 | 5.73 | 11.49 | 4.65 |
+| top2 (u2's top plate) | 13.33 | 2.76 | 9.49 | 2.20 |
+
+The devices come on top of the wiring. A hand AC run of ngspice (a scratch deck on that
+extraction with the MIM units taken out, ff models at 70 C, hold a driving x and hold b
+tracking, y held) gives 1.7 fF of select-gate junctions on x, 4.0 fF of switch junctions and
+channels on hold a's top plate while it is joined to x, 4.9 fF of M1 and M2 gates at x = 0.6 V
+(7.2 fF at 1.0 V), 2.5 fF on top1 and 0.7 fF on bottom2. At ff_hot with the low wiring
+capacitance, x with its top plate is thus about 6.7 fF of wiring and 10.6 fF of devices, against
+the 10 fF of the review's R35, while top1 comes to about 6.0 fF and bottom2 to 5.3 fF. The
+switches on x and its top plate are sized in the hold's schematic, and M1 and M2 in the map
+cell's, so the remaining gap is theirs rather than the wiring's.
+
+On the extracted core of the run `signoff run signoff/chaos_core.toml -j 3` at revision b9f8905,
+a least-squares fit (scratch, on each point's `onestep.dat`) of x' = G y + a x + c to the 17
+one-step points gives:
+
+| corner | G | a |
+|---|---|---|
+| tt | 1.68 to 1.70 | 0.080 to 0.088 |
+| ss_cold | 1.71 to 1.74 | 0.071 to 0.078 |
+| ff_hot | 1.66 to 1.69 | 0.093 to 0.102 |
+
+The first drawn core gave 1.23 to 1.28 and 0.15 to 0.18 at tt, so the loss to the wiring is
+mostly recovered, but G is still short of 1.75 at every point and a exceeds 0.10 at ff_hot
+70 C, 0.65 V. The same run's `settle_mv` is 40.8 mV at ss_cold, 0 C, 0.55 V, because the bench
+still tracks for 250 ns and the units have doubled.
+
 ### Settling at ss_cold
 
 At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 15 to
