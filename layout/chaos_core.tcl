@@ -403,8 +403,8 @@ proc logic_gate {name kind inputs output first frame pinsVar} {
         # and each parallel device has one strip on its rail and one on the output
         foreach type {n p} y [list $yn $yp] rail {vss dvdd} {
             if {$type eq $series} {
-                set left [expr {$j == 0 ? $rail : "mid"}]
-                set right [expr {$j == $count - 1 ? $output : "mid"}]
+                set left [expr {$j == 0 ? $rail : "(mid)"}]
+                set right [expr {$j == $count - 1 ? $output : "(mid)"}]
             } else {
                 set left [expr {$j == 0 ? $output : $rail}]
                 set right [expr {$j == 0 ? $rail : $output}]
@@ -413,7 +413,7 @@ proc logic_gate {name kind inputs output first frame pinsVar} {
                 switch -- $net {
                     vss { rect m1 [expr {$sx - 0.115}] $y [expr {$sx + 0.115}] $vss_rail }
                     dvdd { rect m1 [expr {$sx - 0.115}] $dvdd_rail [expr {$sx + 0.115}] $y }
-                    mid {
+                    (mid) {
                         if {$sx < $x} {
                             hwire m1 0.2 $y [expr {$sx - $::column_pitch + 0.44}] $sx
                         }
