@@ -23,26 +23,42 @@ set map_devices {
 # name, kind, inputs, output; a gate's inputs run from the rail end of its series stack to
 # the output end
 set drivers {
-    dt1  inv   trk            trkb
-    dt2  inv   trkb           trkd
-    ds1  inv   sel            selb
-    ds2  inv   selb           seld
-    dp1  inv   preset         presetb
-    dp2  inv   presetb        presetd
-    dr1  nor2  {trk preset}   restb
-    dr2  inv   restb          restd
-    dl1  inv   lift           liftb
-    dng  nor2  {lift highd}   low
-    dns  nor2  {liftb lowd}   high
-    dg1  inv   low            lowb
-    dg2  inv   lowb           lowd
-    dh1  inv   high           highb
-    dh2  inv   highb          highd
+    tk1  nand2  {trk presetfree}               trkn1
+    tk2  nand2  {lowd selfree}                 idlen
+    tk3  nor2   {trkn1 idlen}                  trkd
+    tk4  seen   {trkd trkd trkd}               trkfree
+    pr1  nand2  {preset trkfree}               presetn1
+    pr2  nor2   {presetn1 idlen}               presetd
+    pr3  seen   {presetd presetd presetd}      presetfree
+    sk1  nand3  {lift trkfree presetfree}      stackn1
+    sk2  nand2  {stackn1 selfree}              stack
+    sk3  inv    stack                          stackb
+    bb1  nor2   {stack highd}                  low
+    bb2  nor2   {stackb lowd}                  high
+    bb3  seen   {low low low}                  lowb
+    bb4  inv    lowb                           lowd
+    bb5  seen   {high high high}               highb
+    bb6  inv    highb                          highd
+    sl1  nand2  {sel highd}                    seln1
+    sl4  nor2   {seln1 seln2}                  selon
+    sl5  inv    selon                          selb
+    sl6  inv    selb                           seld
+    sl7  seen   {seld seld seld}               selfree
 }
 
 # drivers of the pair, drawn beside hold a's; they reach a hold's own net as NET_a or NET_b
 set pair_drivers {
-    dsa  inv   lclk           sample
+    sg1  nand2  {trkfree_a trkfree_b}          tracking
+    sg2  nand2  {tracking sample}              keep
+    sg3  nand2  {lclk keep}                    release
+    sg4  inv    release                        releaseb
+    sg5  inv    releaseb                       sample
+    sg6  seen   {sample sample sample}         sampled
+    sg7  inv    sampled                        sampling
+    sl2a nand2  {sampling selfree_a}           sampleok_a
+    sl2b nand2  {sampling selfree_b}           sampleok_b
+    sl3a nand2  {selfree_b sampleok_a}         seln2_a
+    sl3b nand2  {selfree_a sampleok_b}         seln2_b
 }
 
 # ports of each hold, named NET_a and NET_b at the top, and of the pair
@@ -54,8 +70,9 @@ set gate_kinds {
     inv    {n 1 0.42 0.84}
     nand2  {n 2 0.84 0.84}
     nand3  {n 3 1.26 0.84}
-    nor2   {p 2 0.42 1.68}
+    nor2   {p 2 0.42 0.84}
     nor3   {p 3 0.42 2.52}
+    seen   {p 3 0.42 0.42}
 }
 
 set out build/layout
@@ -307,13 +324,13 @@ proc capacitors {} {
 set switches {
     msp   pfet_01v8  0.84  1.0    selb     x        top2
     msn   nfet_01v8  0.42  2.4    seld     top2     x
-    mk    nfet_01v8  0.42  3.8    seld     top1     bottom2
-    mr    nfet_01v8  0.42  5.2    restd    bottom2  vss
+    mk    nfet_01v8  0.42  3.8    high     top1     bottom2
+    mr    nfet_01v8  0.42  5.2    low      bottom2  vss
     mt2   nfet_01v8  0.84  6.6    trkd     y        top2
-    mtd2  nfet_01v8  0.42  8.0    trkb     top2     top2
+    mtd2  nfet_01v8  0.42  8.0    trkfree  top2     top2
     mp2   nfet_01v8  0.42  9.4    presetd  top2     vstart
     mt1   nfet_01v8  0.84  -12.2  trkd     top1     y
-    mtd1  nfet_01v8  0.42  -13.6  trkb     top1     top1
+    mtd1  nfet_01v8  0.42  -13.6  trkfree  top1     top1
     mp1   nfet_01v8  0.42  -15.0  presetd  vstart   top1
     mbl   nfet_01v8  0.42  -16.4  low      bottom1  vss
     mbh   nfet_01v8  0.42  -17.8  high     vshift   bottom1
