@@ -21,32 +21,42 @@ xladder vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd 0 vc_ladder
 
 * core
 * for the curve x is swept from a source through a switch that opens 1 ns into the transient.
-* In each 1.25 us period of the transient both holds are preset to the next level, then hold A
-* drives x for one window while hold B tracks y, then B drives x while A tracks; the switch
-* drives are the logic's, with its output drive. The levels are the 17 across the hold range and
-* two that the control block takes from the curve (below); it writes them into vpre
+* Each 1.5 us period of the transient presets both holds to the next level for one clock, then
+* from the falling edge hold A drives x for a clock while hold B tracks y, then B drives x
+* while A tracks. The switch drives are the logic's, with its output drive. The levels are the
+* 17 across the hold range and two that the control block takes from the curve (below); it
+* writes them into vpre
 vx x_drive 0 dc 0 ac 1
 vconnect connect 0 pwl(0 1 1n 1 2n 0)
 sx x x_drive connect 0 sweep_switch
 .model sweep_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
-.param period = 1.25u
+.param period = 1.5u
+.param clock = 500n
 .param levels = 17
 .param level0 = 0.02
 .param rise = {(vdd - 0.03) / (levels - 1)}
-* the holds sit at 20 mV through the DC sweep and the noise run, whatever the first level: a
-* level below zero turns the track switches on enough to pull y down
+* the holds sit at 20 mV through the DC sweep, whatever the first level: a level below zero
+* turns the track switches on enough to pull y down
 vpre preset_level 0 pwl(0 0.02 1 0.02)
 xcore x y vc vshift preset_level preset vdda_core wake trk_a trk_b sel_a sel_b lift_a lift_b
 + dvdd 0 chaos_core
-xslicer y vref lclk q qb dvdd 0 latch
-vpreset preset_drive 0 pulse({dvdd} 0 400n 1n 1n 848n {period})
-vsel_a sel_a_drive 0 pulse(0 {dvdd} 450n 1n 1n 249n {period})
-vlift_a lift_a_drive 0 pulse(0 {dvdd} 450n 1n 1n 499n {period})
-vtrk_b trk_b_drive 0 pulse(0 {dvdd} 450n 1n 1n 249n {period})
-vsel_b sel_b_drive 0 pulse(0 {dvdd} 950n 1n 1n 249n {period})
-vlift_b lift_b_drive 0 pulse(0 {dvdd} 950n 1n 1n 298n {period})
-vtrk_a trk_a_drive 0 pulse(0 {dvdd} 950n 1n 1n 249n {period})
-vlclk lclk_drive 0 pulse(0 {dvdd} 700n 1n 1n 249n 500n)
+xslicer y vref sample q qb dvdd 0 latch
+
+* switch drives
+* the hold's drivers are plain inverters, so the order of a role change is set here, 2 ns a
+* step from the falling edge: the open track and select switches, then the new source's
+* bottom plate and stack, its select, the old source's bottom plate, the new track. The
+* sample falls after the track switches open and rises on the rising edge. The DC values
+* preset both holds for the sweep; the noise run changes them
+.param gap = 2n
+vpreset preset_drive 0 dc {dvdd} pulse({dvdd} 0 {clock} 1n 1n {2 * clock + 4 * gap - 1n} {period})
+vlift_a lift_a_drive 0 dc 0 pulse(0 {dvdd} {clock + gap} 1n 1n {clock + 2 * gap - 1n} {period})
+vsel_a sel_a_drive 0 dc 0 pulse(0 {dvdd} {clock + 2 * gap} 1n 1n {clock - 2 * gap - 1n} {period})
+vtrk_b trk_b_drive 0 dc 0 pulse(0 {dvdd} {clock + 4 * gap} 1n 1n {clock - 4 * gap - 1n} {period})
+vlift_b lift_b_drive 0 dc 0 pulse(0 {dvdd} {2 * clock + gap} 1n 1n {clock + 2 * gap - 1n} {period})
+vsel_b sel_b_drive 0 dc 0 pulse(0 {dvdd} {2 * clock + 2 * gap} 1n 1n {clock - 2 * gap - 1n} {period})
+vtrk_a trk_a_drive 0 dc 0 pulse(0 {dvdd} {2 * clock + 4 * gap} 1n 1n {clock - 4 * gap - 1n} {period})
+vsample sample_drive 0 dc 0 pulse(0 {dvdd} {clock / 2} 1n 1n {clock / 2 + gap - 1n} {clock})
 rpreset preset_drive preset 2k
 rsel_a sel_a_drive sel_a 2k
 rlift_a lift_a_drive lift_a 2k
@@ -54,8 +64,9 @@ rtrk_b trk_b_drive trk_b 2k
 rsel_b sel_b_drive sel_b 2k
 rlift_b lift_b_drive lift_b 2k
 rtrk_a trk_a_drive trk_a 2k
-rlclk lclk_drive lclk 2k
+rsample sample_drive sample 2k
 .csparam step_period = {period}
+.csparam clock_period = {clock}
 .csparam step_count = {levels}
 .csparam level_first = {level0}
 .csparam level_rise = {rise}
@@ -89,15 +100,19 @@ let y_dc = v(y)
 wrdata mapdc.dat g i_core y_dc
 meas dc x_fixed when g=v(x) cross=1
 
-* hold noise at the fixed point; an estimate, and a high one, since y carries only the switches
-* and the slicer here rather than the tracking hold
+* hold noise at the fixed point
+* hold B alone tracks y, so the estimate carries its kT/C and the cell's own noise
 alter vx dc = $&x_fixed
+alter vpreset dc = 0
+alter vtrk_b dc = $&dvdd_volts
 save all
 noise v(y) vx dec 20 1k 10g
 set noise = $curplot
 setplot $curve
 let noise_v = 2 * {$noise}.onoise_total
 print noise_v
+alter vpreset dc = $&dvdd_volts
+alter vtrk_b dc = 0
 
 * preset levels
 * the 17 across the hold range give the one-step points. Two more give the loop's largest
@@ -150,10 +165,10 @@ let y_held_dc = x_start
 let y_end_dc = x_start
 let k = 0
 while k < period_count
-  let t_start = k * step_period + 690n
-  let t_held = k * step_period + 699n
-  let t_next = k * step_period + 1190n
-  let t_end = k * step_period + 1199n
+  let t_start = k * step_period + 2 * clock_period - 10n
+  let t_held = k * step_period + 2 * clock_period - 1n
+  let t_next = k * step_period + 3 * clock_period - 10n
+  let t_end = k * step_period + 3 * clock_period - 1n
   set t_start = "$&t_start"
   set t_held = "$&t_held"
   set t_next = "$&t_next"

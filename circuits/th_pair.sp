@@ -33,10 +33,11 @@ xdh2 highb highd dvdd vss hold_inv
 
 * hold units
 * both track y in parallel; once selected u2 sits on u1 and u1 on vshift, so x = 2 y + vshift
-* 7 um squares, about 100 fF each; larger units would share less charge with x but load y,
-* and so the analog rail, in proportion
-xu1 top1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xu2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* less the share of x's own capacitance. 11 um squares, about 240 fF each and 217 fF at cap low,
+* keep the loop's gain on y at 1.8 or more with 10 fF on x; at 10 um ff_hot fell to 1.77 on the
+* schematic with the layout's wire loads
+xu1 top1 bottom1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xu2 top2 bottom2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * track switches and their half-size dummies
 * 0.84 um so that the dummy can be drawn at the minimum width; the map's output
@@ -60,12 +61,12 @@ xmk bottom2 seld top1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1
 xmr bottom2 restd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * select gate
-* x spans 0 to 2 vdda + vshift, about 1.4 V. The nfet carries the lower part and the pfet,
-* twice as wide for its mobility, the upper part. Both are weakest near 0.8 V at ss_cold,
-* about 600 kohm, which still settles x (about 15 fF) within 10 ns, and a wider gate
-* adds junction to x.
+* x spans 0 to 2 vdda + vshift, about 1.4 V. The nfet carries the lower part and the pfet the
+* upper part, both at the minimum width, since their junctions on x and on u2's top plate cost
+* loop gain. Near 0.8 V at ss_cold they conduct at about 1 Mohm, which still settles x (about
+* 12 fF) within 20 ns
 xmsn top2 seld x vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmsp top2 selb x dvdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+xmsp top2 selb x dvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * u1 bottom-plate switches
 * minimum width: they carry only u1's tracking current and the stack's charge into x,

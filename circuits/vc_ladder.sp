@@ -89,12 +89,12 @@ xm3b pick2c pick2d pick3b t2b t2d vss ladder_mux
 xm4 pick3a pick3b cliff t3b t3d vss ladder_mux
 
 * vc replica
-* a quarter of m2 and four times its resistor, loaded by a diode a quarter of m3, so m3 in
-* the map carries what m2 carries at x = cliff. No limiter here: with one in series the replica
-* has a second operating point with no current
-xm2r vc cliff source2r vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.35 as=0.145 ad=0.145 ps=1.58 pd=1.58
-xrsr source2r foot vss sky130_fd_pr__res_high_po w=0.35 l=80
-xm3r vc vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* half of m2 (0.84 um, the replica at the minimum width) and twice its resistor, loaded by a
+* diode half of m3, so m3 in the map carries what m2 carries at x = cliff. No limiter here:
+* with one in series the replica has a second operating point with no current
+xm2r vc cliff source2r vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrsr source2r foot vss sky130_fd_pr__res_high_po w=0.35 l=40
+xm3r vc vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * decoupling
 * vshift gives up about 8 fC to each lifted bottom plate, under 4 mV on 1.9 pF

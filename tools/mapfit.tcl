@@ -29,6 +29,7 @@ proc locate {name default} {
 set toolDir [file dirname [file normalize [info script]]]
 source [file join $toolDir table.tcl]
 source [file join $toolDir entropy.tcl]
+source [file join $toolDir modelfit.tcl]
 
 proc figure {name value {format %.6f}} {
     set text [format $format $value]
@@ -453,6 +454,16 @@ if {$noise <= 0} {
     fail [format "%s: line %d: hold noise %g V is not positive" $biasPath [lindex $rowLines 0] $noise]
 }
 
+# loop map x_next = G y_held + a x_start + c through the one-step points
+set loopRows {}
+set loopTargets {}
+foreach row $ordered {
+    lassign $row start held next
+    lappend loopRows [list $held $start 1.0]
+    lappend loopTargets $next
+}
+lassign [least_squares $loopRows $loopTargets] loopGain xShare lift
+
 # settling steps: y at the end of the window, DC value
 set rows [read_table $settlePath 2]
 if {[llength $rows] == 0} {
@@ -706,6 +717,9 @@ if {$vrefBest ne ""} {
 }
 figure settle_mv [expr {1000.0 * $settle}] %.3f
 figure onestep_rms_mv $onestepRms %.3f
+figure loop_gain $loopGain %.4f
+figure x_share $xShare %.4f
+figure lift_v $lift
 figure noise_mv [expr {1000.0 * $noise}] %.6g
 for {set k 0} {$k <= 32} {incr k} {
     figure [format ivdda_ua_%02d $k] [lindex $points $k] %.4f

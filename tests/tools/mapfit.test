@@ -194,7 +194,7 @@ test mapfit-output-names {every figure is printed once, in order} -body {
     set expected {slope_steep fixed_margin_mv range_margin_mv short_period fit_rms_mv
         orbit_current_ua x_flat_v x_vertex_v slope_flat slope_cliff slope_follower
         x_fixed_v m_v big_m_v entropy_bits lyapunov_bits ones_fraction lag1 chaos_margin_mv
-        vref_best_v entropy_best_bits settle_mv onestep_rms_mv noise_mv}
+        vref_best_v entropy_best_bits settle_mv onestep_rms_mv loop_gain x_share lift_v noise_mv}
     for {set k 0} {$k <= 32} {incr k} {
         lappend expected [format ivdda_ua_%02d $k]
     }
@@ -397,8 +397,12 @@ test mapfit-onestep-four {four one-step points are too few} -body {
             {4 one-step points, at least 5 needed}
 } -result refused
 
+# five across the range, since points on the flat top alone leave the loop fit undecided
+set fiveRows {0 1 5 9 13 17}
+
 test mapfit-onestep-five {five one-step points are enough} -body {
-    misses [bad_input onestep five_onestep.dat [lrange $onestepLines 0 5]] {slope_steep 3 1e-3}
+    misses [bad_input onestep five_onestep.dat [lmap k $fiveRows {lindex $onestepLines $k}]] \
+            {slope_steep 3 1e-3}
 } -result {}
 
 test mapfit-onestep-order {one-step points out of order give the same figures} -body {
@@ -414,6 +418,54 @@ test mapfit-onestep-repeat {two one-step points at the same x_start} -body {
 test mapfit-onestep-outside {x_start past the end of the sweep} -body {
     refused [bad_input onestep outside_onestep.dat [concat $onestepLines {"0.96 0.2 0.6"}]] \
             {line 19: x_start 0.960000 V is outside the sweep}
+} -result refused
+
+# loop fit
+# one-step points of the chaotic case with x_next = G y_held + a x_start + c
+proc loop_points {gain share lift} {
+    set lines [list [lindex $::onestepLines 0]]
+    foreach line [lrange $::onestepLines 1 end] {
+        lassign $line start held
+        lappend lines [format "%.10g %.10g %.10g" $start $held \
+                [expr {$gain * $held + $share * $start + $lift}]]
+    }
+    return $lines
+}
+
+test mapfit-loop-known {G, a and c recovered from exact points} -body {
+    misses [bad_input onestep loop_known.dat [loop_points 1.8 0.09 0.12]] \
+            {loop_gain 1.8 1e-3 x_share 0.09 1e-3 lift_v 0.12 1e-5}
+} -result {}
+
+test mapfit-loop-other {a second set, the share larger than the lift} -body {
+    misses [bad_input onestep loop_other.dat [loop_points 1.25 0.16 0.05]] \
+            {loop_gain 1.25 1e-3 x_share 0.16 1e-3 lift_v 0.05 1e-5}
+} -result {}
+
+test mapfit-loop-five {five points are enough for the fit} -body {
+    set lines [loop_points 1.8 0.09 0.12]
+    misses [bad_input onestep loop_five.dat [lmap k $fiveRows {lindex $lines $k}]] \
+            {loop_gain 1.8 1e-3 x_share 0.09 1e-3 lift_v 0.12 1e-5}
+} -result {}
+
+test mapfit-loop-four {four points are too few} -body {
+    refused [bad_input onestep loop_four.dat [lrange [loop_points 1.8 0.09 0.12] 0 4]] \
+            {4 one-step points, at least 5 needed}
+} -result refused
+
+test mapfit-loop-garbled {a word in place of y_held} -body {
+    set lines [loop_points 1.8 0.09 0.12]
+    lset lines 5 [lreplace [lindex $lines 5] 1 1 y]
+    refused [bad_input onestep loop_garbled.dat $lines] {line 6: 'y' is not a number}
+} -result refused
+
+test mapfit-loop-singular {y_held a fixed share of x_start leaves G and a apart undecided} -body {
+    set lines [list [lindex $onestepLines 0]]
+    foreach line [lrange $onestepLines 1 end] {
+        lassign $line start - next
+        lappend lines [format "%.10g %.10g %.10g" $start [expr {0.5 * $start}] $next]
+    }
+    refused [bad_input onestep loop_singular.dat $lines] {singular}
 } -result refused
 
 # bias taps and noise
