@@ -8,11 +8,11 @@
 # name device         w     l     nf  placement         terminals: strips a and b, gate, body
 set map_devices {
     m3   pfet_01v8_lvt  4     0.35  2   {mos -14}         {vdda y vc vdda}
-    mb   pfet_01v8_lvt  1     0.35  1   {mos -11.5}       {vdda bias vc vdda}
-    m1   nfet_01v8_lvt  2     0.35  1   {iso -3.8 upper}  {vdda y x y}
-    m2   nfet_01v8_lvt  2     0.35  1   {mos 2.7 upper}   {source2 y x vss}
+    mb   pfet_01v8_lvt  3     0.35  3   {mos -11.5}       {vdda bias vc vdda}
+    m1   nfet_01v8_lvt  0.84  0.35  1   {iso -3.8 upper}  {vdda y x y}
+    m2   nfet_01v8_lvt  0.84  0.35  1   {mos 2.7 upper}   {source2 y x vss}
     ml   nfet_01v8_lvt  40    0.35  8   {mos 11.5}        {foot source3 bias vss}
-    md   nfet_01v8_lvt  1     0.35  1   {mos 16}          {bias foot bias vss}
+    md   nfet_01v8_lvt  3     0.35  3   {mos 16}          {bias foot bias vss}
     mf   nfet_01v8      4     0.15  1   {mos 18.5}        {vss foot wake vss}
     rs   res_high_po    0.35  20    1   {res 36 1}        {source2 source3}
     rl2  res_high_po    0.35  100   2   {res 0.5 2}       {y load1}
@@ -280,11 +280,11 @@ proc terminal {name layer x y} {
 # capm centres of the 4 x 4 units; the hold units are the inner four, with dummies around
 # them. The left half is mirrored so that every unit's bottom-plate contact faces outwards,
 # and the centre gaps are wide enough for m3 pads 1.34 um from every capm
-set unit 10
-set columns {-20.66 -6.8 6.8 20.66}
-set rows {-19.2 -6.8 6.8 19.2}
+set unit 11
+set columns {-22.16 -7.3 7.3 22.16}
+set rows {-20.7 -7.3 7.3 20.7}
 set units {1,2 a.1 2,2 b.1 1,1 b.2 2,1 a.2}
-set array_centre 29.0
+set array_centre 31.0
 
 proc capacitors {} {
     global columns rows units unit map_tracks array_centre
@@ -296,7 +296,7 @@ proc capacitors {} {
             place $cap [expr {$cx + $s * 0.73}] $cy [expr {$s > 0 ? 0 : "h"}]
             if {![dict exists $units $column,$row]} {
                 # dummy: both plates on the m4 ring, which is tied to vss
-                rect m4 [expr {$cx + $s * 4.6}] [expr {$cy - 2}] [expr {$cx + $s * 6.4}] [expr {$cy + 2}]
+                rect m4 [expr {$cx + $s * 5.1}] [expr {$cy - 2}] [expr {$cx + $s * 6.9}] [expr {$cy + 2}]
             }
         }
     }
@@ -322,7 +322,7 @@ proc capacitors {} {
 # the mirror image. Strips a and b are left and right in this frame
 # name type w x gate a b
 set switches {
-    msp   pfet_01v8  0.84  1.0    selb     x        top2
+    msp   pfet_01v8  0.42  1.0    selb     x        top2
     msn   nfet_01v8  0.42  2.4    seld     top2     x
     mk    nfet_01v8  0.42  3.8    high     top1     bottom2
     mr    nfet_01v8  0.42  5.2    low      bottom2  vss
@@ -342,10 +342,10 @@ set switch_bottom 2.0
 # its m4 at the centre of the gap, and the bottom plates taken down outside the capm on the
 # contact side, whose m2 then runs under the plate's own m3
 set plate_joins {top2 {1.22 2.18} bottom2 {4.02 4.98} top2 {6.82 9.18} top1 {-14.78 -12.42} bottom1 {-17.58 -16.62}}
-set plate_pads {top2 {1.7 -1} top2 {7.3 -1} top1 {-12.9 1} top1 {-3.1 1}}
+set plate_pads {top2 {1.7 -1} top2 {7.3 -1} top1 {-13.9 1} top1 {-3.1 1}}
 set x_pad_y 1.75
-set bottom2_drop {12.2 -1.85 4.5}
-set bottom1_drop {-12.2 1.85 -17.1}
+set bottom2_drop {13.2 -1.85 4.5}
+set bottom1_drop {-13.2 1.85 -17.1}
 
 # upper channel under the array: shared nets, then each hold's drive nets on alternate
 # tracks; over the logic the other hold's tracks take the logic's own nets
@@ -360,17 +360,17 @@ foreach {name type w x gate a b} $switches {
 }
 
 # risers from the map channel, the dvdd riser, the change from m3 to m2 and the logic's end
-set risers {vss -28.2 y -29.0 vstart -29.8 vshift -30.6}
-set dvdd_riser -31.4
-set track_change -32.2
-set logic_end -33.6
+set risers {vss -30.2 y -31.0 vstart -31.8 vshift -32.6}
+set dvdd_riser -33.4
+set track_change -34.2
+set logic_end -35.6
 set column_pitch 1.4
 
 # logic rows, nfets on top
 set vss_rail 3.3
 
 # lines across the top that join the holds' risers, clear of the array's capm
-set join_floor 26.4
+set join_floor 28.4
 
 proc switch_device {name type w x} {
     global switch_bottom
