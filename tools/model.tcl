@@ -52,9 +52,10 @@ close $channel
 set body [join [lrange $lines 1 end] \n]
 set body [string map [list ".include benches/trim.sp" ".include $trim"] $body]
 
-# the one-step levels reach below zero and past VDDA, so that the measured loop map spans the
-# sweep that the 33 points cover rather than the orbit's range alone
-set levels {levels 25 level0 -0.12 rise {{(1.45 * vdd - 0.08) / (levels - 1)}}}
+# the one-step levels reach below zero and up to where the stack, with the share of the last x,
+# still lands inside the sweep, so that the measured loop map spans most of the sweep that the
+# 33 points cover rather than the orbit's range alone
+set levels {levels 25 level0 -0.04 rise {{(0.92 * vdd + 0.04) / (levels - 1)}}}
 dict for {name value} $levels {
     if {![regsub -line "^\\.param $name = .*\$" $body ".param $name = $value" body]} {
         fail "$bench: no .param $name line"
