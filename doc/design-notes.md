@@ -155,6 +155,32 @@ mostly recovered, but G is still short of 1.75 at every point and a exceeds 0.10
 70 C, 0.65 V. The same run's `settle_mv` is 40.8 mV at ss_cold, 0 C, 0.55 V, because the bench
 still tracks for 250 ns and the units have doubled.
 
+### The role change's interlocks
+
+Each hold's drivers close a switch only once the switches that conflict with it are seen open at
+their gates, and open it as soon as its request falls, so the logic changes every request on one
+falling edge. A switch is seen open by `hold_seen`, three narrow pfets in series against three
+nfets in parallel (drawn as a nor3 with its inputs tied), whose output rises only once its input
+is near the nfet threshold and then rises slowly. The `roles` bench measures the least time from
+one switch of a conflicting pair passing 0.3 V from the rail that turns it on to the other passing
+it the other way.
+
+Two failures were met on the schematic (`signoff sim ... roles --schematic`, tt):
+
+1. The latch's sampling switch closed again within the first role change. Its drive asked for
+   both holds' track switches open, and the new destination's track switch closed a nanosecond
+   after the edge, so the sampling switch reconnected, the new source's select waited for it to
+   open, and x floated for the whole clock. The sampling drive now keeps itself open until
+   `lclk` falls (a nand that holds `sample` low once it is low).
+2. With plain inverters as the detectors the break-before-make of the bottom plates left 27 ps at
+   tt between the vss switch falling below 0.3 V and the stacking switch rising above it, and
+   the sampling switch 86 ps. A detector with a long pfet (0.42/1) gave 0.36 ns at tt and
+   0.17 ns at ff_hot; one with a wide nfet against a narrow pfet, all at L = 0.15, only 47 ps at
+   ff_hot, because it is fast; the tied nor3 with the nors' pfets at 0.84 um gives 0.21 ns at
+   tt, 0.43 ns at ss_cold and 0.11 ns at ff_hot on the schematic. Two more inverters in each
+   break-before-make feedback added only 34 ps at ff_hot and were left out. On the extracted core
+   the wiring slows every gate and the least gap at ff_hot is 0.86 ns.
+
 ### Settling at ss_cold
 
 At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 15 to
