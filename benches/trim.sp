@@ -1,3 +1,3 @@
-* trim code of each process corner, chosen from doc/trim-sweep.md (make sweep-trim) as the code
-* whose map is chaotic at the corner's own supply and temperature with the most map rows met
-.param trim_code = {proc < 0 ? 14 : proc > 0 ? 4 : 11}
+* trim code of each process corner, the code whose map meets the most map rows at the corner's
+* four points, chosen on the schematic core with the layout's wire loads
+.param trim_code = {proc < 0 ? 15 : proc > 0 ? 8 : 13}

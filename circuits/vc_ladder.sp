@@ -30,16 +30,15 @@ xrs1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=25
 * an lvt diode near the follower's gate-source drop, falling about 1.5 mV/K as it does
 xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
-* vshift, vref and vstart
-* one divider of 20 units of 100 kohm from the diode, so that all three follow the follower's
-* threshold over temperature: vshift at 0.30, where the lift places the orbit on the cliff,
-* vref at 0.85, where the loop map's bits are balanced at 0 and 70 C, and vstart at 0.65, whose
-* stacked value lies near the fixed point. 2 Mohm keeps the diode's current within a third of
-* the string's
+* vshift and vstart
+* one divider of 20 units of 100 kohm from the diode, so that both follow the follower's
+* threshold over temperature: vshift at 0.375, where the lift places the orbit on the cliff,
+* and vstart at 0.65, whose stacked value lies near the fixed point. 2 Mohm keeps the diode's
+* current within a third of the string's
 xrv1 tap0 div1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv2 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv3 div2 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv4 vref div4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv3 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv4 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv5 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv6 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv7 div6 vstart vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -48,14 +47,30 @@ xrv9 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv10 div9 div10 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv11 div10 div11 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv12 div11 div12 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv13 div12 div13 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv14 div13 vshift vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrv15 vshift div15 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv13a div12 vshift vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrv13b vshift div13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrv14 div13 div14 vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrv15 div14 div15 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv16 div15 div16 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv17 div16 div17 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv18 div17 div18 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv19 div18 div19 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv20 div19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
+
+* vref
+* 0.6 of vdda, where the loop map's bits are balanced: the best slicing level follows the
+* supply at about 0.6 and hardly moves with temperature, while 0.85 of the diode fell 40 to
+* 60 mV below it at 70 C. 4 Mohm, 0.15 uA at tt
+xrr1 vdda ref1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr3 ref2 ref3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr4 ref3 vref vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr5 vref ref5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr6 ref5 ref6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr7 ref6 ref7 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr8 ref7 ref8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr9 ref8 ref9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr10 ref9 foot vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 * footer
 xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -97,12 +112,14 @@ xrsr source2r foot vss sky130_fd_pr__res_high_po w=0.35 l=40
 xm3r vc vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * decoupling
-* vshift gives up about 8 fC to each lifted bottom plate, under 4 mV on 1.9 pF
-xcs1 vshift vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcs2 vshift vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcp vstart vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xcc vc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 11 um squares, about 0.25 pF, so that the taps come down from vdda within 1 mV in the 2 us
+* from wake to the first role change at ss_cold; with 1 to 2 pF vshift was still 88 mV high
+* there. Each lift draws up to 10 fC from vshift, a dip of up to 40 mV that the divider
+* restores within about 0.1 us, well inside the clock that the stack drives x
+xcs vshift vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcr vref vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcp vstart vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcc vc vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * wire loads
 cwc cliff vss 3f
