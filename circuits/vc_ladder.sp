@@ -30,6 +30,21 @@ xrs1 tap1 tap0 vss sky130_fd_pr__res_high_po w=0.35 l=25
 * an lvt diode near the follower's gate-source drop, falling about 1.5 mV/K as it does
 xmd tap0 tap0 foot vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.35 as=1.624 ad=1.624 ps=11.78 pd=11.78
 
+* vref
+* 0.6 of vdda, where the loop map's bits are balanced: the best slicing level follows the
+* supply at about 0.6 and hardly moves with temperature, while 0.85 of the diode fell 40 to
+* 60 mV below it at 70 C. 4 Mohm, 0.15 uA at tt
+xrr1 vdda ref1 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr3 ref2 ref3 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr4 ref3 vref vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr5 vref ref5 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr6 ref5 ref6 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr7 ref6 ref7 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr8 ref7 ref8 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr9 ref8 ref9 vss sky130_fd_pr__res_high_po w=0.35 l=400
+xrr10 ref9 foot vss sky130_fd_pr__res_high_po w=0.35 l=400
+
 * vshift and vstart
 * one divider of 20 units of 100 kohm from the diode, so that both follow the follower's
 * threshold over temperature: vshift at 0.375, where the lift places the orbit on the cliff,
@@ -56,21 +71,6 @@ xrv17 div16 div17 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv18 div17 div18 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv19 div18 div19 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrv20 div19 foot vss sky130_fd_pr__res_high_po w=0.35 l=100
-
-* vref
-* 0.6 of vdda, where the loop map's bits are balanced: the best slicing level follows the
-* supply at about 0.6 and hardly moves with temperature, while 0.85 of the diode fell 40 to
-* 60 mV below it at 70 C. 4 Mohm, 0.15 uA at tt
-xrr1 vdda ref1 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr2 ref1 ref2 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr3 ref2 ref3 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr4 ref3 vref vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr5 vref ref5 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr6 ref5 ref6 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr7 ref6 ref7 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr8 ref7 ref8 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr9 ref8 ref9 vss sky130_fd_pr__res_high_po w=0.35 l=400
-xrr10 ref9 foot vss sky130_fd_pr__res_high_po w=0.35 l=400
 
 * footer
 xmf foot wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
