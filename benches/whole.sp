@@ -20,7 +20,9 @@ alfin-chaos whole circuit with its logic
 + v(xchip.xcore.xhold.xa.bottom1)=0 v(xchip.xcore.xhold.xa.bottom2)=0
 + v(xchip.xcore.xhold.xb.bottom1)=0 v(xchip.xcore.xhold.xb.bottom2)=0
 
-.tran 1n {t_stop}
+* a 2 ns limit on the step keeps the first held values within 0.1 mV of a 1 ns limit, and
+* takes a fifth off the run
+.tran 1n {t_stop} 0 2n
 
 .control
 set num_threads=1
@@ -78,8 +80,11 @@ if preset_fall lt 0
   echo "error: preset never fell"
   quit 1
 end
-meas tran vshift_first find v(xchip.vshift) at=$&preset_fall
-meas tran vshift_last find v(xchip.vshift) at=$&t_last
+* both just ahead of a falling edge, where the lift of the last role change has recovered
+let t_first = preset_fall - 5n
+let t_quiet = t_last + 240n
+meas tran vshift_first find v(xchip.vshift) at=$&t_first
+meas tran vshift_last find v(xchip.vshift) at=$&t_quiet
 let vshift_error_mv = 1e3 * (vshift_first - vshift_last)
 let t_ready_us = 1e6 * (ready_rise - $&t_enable)
 

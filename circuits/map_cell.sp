@@ -15,13 +15,14 @@ xm2 y x source2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 as=0.2436 ad=0.243
 xrs source2 source3 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * limiter
-* seven times m3's current past the vertex, so m1 alone lifts y there; the bias copies m3 at
-* three quarters into three diodes. At ten times the orbit drew 6 uA at tt, at five the cliff
-* at 0.55 V and 0 C ended before the vertex. Each step of x kicks the limiter's gate through its
-* overlap; with a quarter copy the gate took about 250 ns to recover at ss_cold and y missed its
-* DC value by 15 mV at the vertex. The diodes are repeated at 1 um rather than widened, since a
-* wider diode has a lower threshold and would move the ratio
-xml source3 bias foot vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 as=8.12 ad=8.12 ps=56.58 pd=56.58
+* nine times m3's current past the vertex, so m1 alone lifts y there; the bias copies m3 at
+* three quarters into three diodes. At ten times the orbit drew 6 uA at tt; at seven the
+* extracted cliff at ss_cold, 0.55 V and 0 C fell to a slope of 1.05, and at 8.5 to 1.50. Each
+* step of x kicks the limiter's gate through its overlap; with a quarter copy the gate took
+* about 250 ns to recover at ss_cold and y missed its DC value by 15 mV at the vertex. The
+* diodes are repeated at 1 um rather than widened, since a wider diode has a lower threshold
+* and would move the ratio
+xml source3 bias foot vss sky130_fd_pr__nfet_01v8_lvt w=36 l=0.35 as=10.44 ad=10.44 ps=72.58 pd=72.58
 xmb1 bias vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmb2 bias vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmb3 bias vc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -11,7 +11,7 @@ set map_devices {
     mb   pfet_01v8_lvt  3     0.35  3   {mos -11.5}       {vdda bias vc vdda}
     m1   nfet_01v8_lvt  0.84  0.35  1   {iso -3.8 upper}  {vdda y x y}
     m2   nfet_01v8_lvt  0.84  0.35  1   {mos 2.7 upper}   {source2 y x vss}
-    ml   nfet_01v8_lvt  28    0.35  8   {mos 11.5}        {foot source3 bias vss}
+    ml   nfet_01v8_lvt  36    0.35  8   {mos 11.5}        {foot source3 bias vss}
     md   nfet_01v8_lvt  3     0.35  3   {mos 16}          {bias foot bias vss}
     mf   nfet_01v8      4     0.15  1   {mos 18.5}        {vss foot wake vss}
     rs   res_high_po    0.35  20    1   {res 36 1}        {source2 source3}
