@@ -977,12 +977,8 @@ module alfin_logic_tb #(parameter bit MAP = 1'b0);
         else
             $display("map_circuit: fail low for %0d rising edges after enable", edges_since_enable);
 
-        // the map mostly alternates (a Markov estimate of 0.23 bit at tt), so the lag-2 count
-        // can end its run online
-        case_listed = 1'b1;
         check(ready === 1'b1 && fail === 1'b0,
               $sformatf("ready %b and fail %b %0d windows after ready", ready, fail, ONLINE_WINDOWS));
-        case_listed = 1'b0;
         go_to_sleep(1);
         end_case();
     endtask

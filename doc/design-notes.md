@@ -105,55 +105,62 @@ to 0.78 becomes a rising branch of 1.2 to 1.5.
 ### The redrawn core
 
 The second layout keeps the 2 x 2 common-centroid array and its ring of dummies but is built
-around x and the stack's middle nodes. The units are 10 um squares. Every switch of both holds
-sits in one row under the upper half of the array, next to its centre: the two select gates
-straddle the centre line in one n-well, each hold's stacking and reset switches come next, then
-the track and preset switches of its lower unit, and the switches on its upper unit's nodes are
-mirrored into the other half of the row. The top plates come down through pads in the horizontal
-gap between the hold units, which is 3.2 um wide so that the m3 of a pad stays 1.34 um from
-every capm, and each bottom plate is taken down beside its contact strip, the one place where a
-via2 clears the capm. x rises from the select gates to m4 on the centre line and runs alone down
-the vertical gap to M1 and M2, which sit in a row of their own just below the array. The two
-units of a hold are diagonal, so the holds' straps from u1's top plate to the stacking switch
-cross at the centre, on m2 at either side of the pads.
+around x and the stack's middle nodes. The units are 11 um squares (about 240 fF, 217 fF at cap
+low). Every switch of both holds sits in one row under the upper half of the array, next to its
+centre: the two select gates straddle the centre line in one n-well, each hold's stacking and
+reset switches come next, then the track and preset switches of its lower unit, and the switches
+on its upper unit's nodes are mirrored into the other half of the row. The top plates come down
+through pads in the horizontal gap between the hold units, which is wide enough that the m3 of a
+pad stays 1.34 um from every capm, and each bottom plate is taken down beside its contact strip,
+the one place where a via2 clears the capm. x rises from the select gates to m4 on the centre
+line and runs alone down the vertical gap to M1 and M2, which sit in a row of their own just below
+the array. The two units of a hold are diagonal, so the holds' straps from u1's top plate to the
+stacking switch cross at the centre, on m2 at either side of the pads. The drivers of each hold
+are drawn from a list of gates beside it, and the gates that cross between the holds (the select
+interlock and the latch's sampling drive) beside hold a.
 
 `make layout` extracts the core with Magic at the typical and the low wiring capacitance. A plate
 node's load leaves out its own unit's other plate, whose capacitance only adds to the unit, and
-for the middle nodes the node across the stacking switch. Hold b's figures are within 0.1 fF of
-hold a's. At revision 545d494:
+for the middle nodes the node across the stacking switch. Hold b's figures are within 0.4 fF of
+hold a's. At revision e81b643:
 
 | node | typical total (fF) | typical load (fF) | low total (fF) | low load (fF) |
 |---|---|---|---|---|
-| x | 6.34 | 6.34 | 4.99 | 4.99 |
-| y | 48.49 | 48.49 | 39.33 | 39.33 |
-| top1 (u1's top plate) | 14.39 | 4.24 | 10.45 | 3.45 |
-| bottom2 (u2's bottom plate) | 15.65 | 5.73 | 11.49 | 4.65 |
-| top2 (u2's top plate) | 13.33 | 2.76 | 9.49 | 2.20 |
+| x | 6.27 | 6.27 | 4.92 | 4.92 |
+| y | 49.89 | 49.89 | 40.40 | 40.40 |
+| top1 (u1's top plate) | 16.14 | 4.11 | 11.60 | 3.31 |
+| bottom2 (u2's bottom plate) | 18.29 | 6.49 | 13.41 | 5.28 |
+| top2 (u2's top plate) | 15.49 | 3.09 | 11.01 | 2.48 |
 
-The devices come on top of the wiring. A hand AC run of ngspice (a scratch deck on that
-extraction with the MIM units taken out, ff models at 70 C, hold a driving x and hold b
-tracking, y held) gives 1.7 fF of select-gate junctions on x, 4.0 fF of switch junctions and
-channels on hold a's top plate while it is joined to x, 4.9 fF of M1 and M2 gates at x = 0.6 V
-(7.2 fF at 1.0 V), 2.5 fF on top1 and 0.7 fF on bottom2. At ff_hot with the low wiring
-capacitance, x with its top plate is thus about 6.7 fF of wiring and 10.6 fF of devices, against
-the 10 fF of the review's R35, while top1 comes to about 6.0 fF and bottom2 to 5.3 fF. The
-switches on x and its top plate are sized in the hold's schematic, and M1 and M2 in the map
-cell's, so the remaining gap is theirs rather than the wiring's.
+The devices come on top of the wiring. A hand AC run of ngspice on the first version of this
+layout (10 um units, M1 and M2 at 2/0.35 and the select pfet at 0.84 um; a scratch deck with the
+MIM units taken out, ff models at 70 C) gave 1.7 fF of select-gate junctions on x, 4.0 fF of
+switch junctions and channels on the top plate joined to x, 4.9 to 7.2 fF of M1 and M2 gates,
+2.5 fF on top1 and 0.7 fF on bottom2. M1 and M2 are now 0.84/0.35 and the select pfet 0.42 um,
+which takes out a little over half of the gates and a quarter of the junctions; the device part
+was not measured again by hand. With the low wiring, bottom2 meets the 6 fF of the review's R35
+and top1 comes to about 5.8 fF with its devices, while x with its top plate is still about 11 to
+12 fF by that estimate against R35's 10 fF. The loop's gain and x's share are what that target
+was for, and they are measured directly: on the extracted core the one-step fit of `mapdc` gives
+a loop gain on y of 1.78 to 1.84 and an x share of 0.040 to 0.057 at the 12 points of the map rows
+(section Recorded figures), against 1.23 to 1.28 and 0.15 to 0.18 on the first drawn core.
 
-On the extracted core of the run `signoff run signoff/chaos_core.toml -j 3` at revision b9f8905,
-a least-squares fit (scratch, on each point's `onestep.dat`) of x' = G y + a x + c to the 17
-one-step points gives:
+The steps that took the loop gain there, on the schematic with the layout's wire loads (4 fF on
+x, 10 fF on y, 1.5 fF on each middle node) at tt unless stated (`signoff sim` of the mapdc bench
+with the core's schematic), with the whole-clock track in place:
 
-| corner | G | a |
+| step | loop gain | x share |
 |---|---|---|
-| tt | 1.68 to 1.70 | 0.080 to 0.088 |
-| ss_cold | 1.71 to 1.74 | 0.071 to 0.078 |
-| ff_hot | 1.66 to 1.69 | 0.093 to 0.102 |
+| first cut's sizes, whole-clock track | 1.51 to 1.53 | 0.16 to 0.17 |
+| 10 um units | 1.72 to 1.74 | 0.091 to 0.099 |
+| M1 and M2 at 1/0.35 | 1.77 to 1.79 (ff_hot 1.75 to 1.77) | |
+| M1 and M2 at 0.84/0.35, select pfet at 0.42 um | 1.79 to 1.81 (ff_hot 1.77 to 1.79) | |
+| 11 um units | 1.82 to 1.88 at every corner | 0.052 to 0.068 |
 
-The first drawn core gave 1.23 to 1.28 and 0.15 to 0.18 at tt, so the loss to the wiring is
-mostly recovered, but G is still short of 1.75 at every point and a exceeds 0.10 at ff_hot
-70 C, 0.65 V. The same run's `settle_mv` is 40.8 mV at ss_cold, 0 C, 0.55 V, because the bench
-still tracks for 250 ns and the units have doubled.
+M1 at 0.42 um took the follower's slope on the curve from 1.17 to 1.03 and the loop map's rising
+branch below one, so 0.84 um is the floor. A first layout with 10 um units and the earlier M1,
+M2 and select sizes gave 1.66 to 1.74 on its extraction (`signoff run signoff/chaos_core.toml`
+at revision b9f8905, a scratch fit of each point's one-step points).
 
 ### The role change's interlocks
 
@@ -180,6 +187,22 @@ Two failures were met on the schematic (`signoff sim ... roles --schematic`, tt)
    tt, 0.43 ns at ss_cold and 0.11 ns at ff_hot on the schematic. Two more inverters in each
    break-before-make feedback added only 34 ps at ff_hot and were left out. On the extracted core
    the wiring slows every gate and the least gap at ff_hot is 0.86 ns.
+
+### The ladder's taps after wake
+
+Asleep the ladder's taps float up to VDDA, and with 1 to 2 pF on each tap vshift was still 88 mV
+high at the first role change, about 2 us after wake, at ss_cold (a scratch deck of the ladder
+alone after 20 us asleep). A lower divider impedance alone did not bring it down, because the
+large tap capacitors discharged into the diode node and held it up. The taps now carry about
+0.25 pF each (11 um MIM squares) and the vshift and vstart divider is 2 Mohm, and in the same
+scratch deck vshift is 0.39 mV and vstart 0.42 mV from their final values 2 us after wake, vref
+1.06 mV and vc within 0.01 mV. The cost is a dip of up to 40 mV on vshift at each lift, which
+the divider restores within about 0.1 us while the stack still drives x, and the ladder's
+current: 1.03 uA (0.62 uW) at tt against the 0.2 uW that the plan allots it. The whole bench
+prints vshift just ahead of the first role change less its value ahead of a falling edge at the
+end of the run (`vshift_error_mv`). vref now comes from a divider of VDDA at 0.6, where the loop
+map's best slicing level sits at every point, since 0.85 of the diode fell 40 to 60 mV below it
+at 70 C.
 
 ### Settling at ss_cold
 
