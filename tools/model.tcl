@@ -72,9 +72,10 @@ if {[catch {exec ngspice -b model_map.sp > model_map.log 2>@1}]} {
     fail "ngspice failed; see [file join $folder model_map.log]"
 }
 
-# the transistors' loop map at 33 points, as the map rows take it
-if {[catch {exec tclsh [file join $toolDir mapfit.tcl] mapdc.dat onestep.dat bias.dat settle.dat} \
-        mapfitReport]} {
+# the transistors' loop map at 33 points, as the map rows take it. mapfit notes on stderr an
+# orbit whose bits never change, so only its exit status tells a failure
+set mapfit [file join $toolDir mapfit.tcl]
+if {[catch {exec -ignorestderr tclsh $mapfit mapdc.dat onestep.dat bias.dat settle.dat} mapfitReport]} {
     fail "mapfit: $mapfitReport"
 }
 if {![regexp -line {^entropy_bits = (\S+)$} $mapfitReport - loopEntropy]} {
