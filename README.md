@@ -11,7 +11,8 @@ asleep at ff_hot.
 The technique is the multiple-slope nonlinear transfer cell of M. Sachdev, "An Insightful
 Methodology for CMOS Logic and Analog Circuit Design with 500 mV Supply Voltage", section 4.4,
 carried to bulk nfet_01v8_lvt and pfet_01v8_lvt at L = 0.35 um and 0.55 to 0.65 V. Each hold
-stacks its two sampling capacitors on a small lift, so the loop has a gain of about two.
+stacks its two sampling capacitors on a small lift, so the loop has a gain of about 1.8 on the
+held value.
 
 ## Block diagram
 

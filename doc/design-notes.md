@@ -206,11 +206,12 @@ at 70 C.
 
 ### Settling at ss_cold
 
-At ss_cold 0 C the pull-up is 20% higher and the holds 10% larger, and y settles to within 15 to
-21 mV of its DC value at 0.55 V at the codes that keep the cliff inside the hold range, on the
-extracted core (`make sweep-trim`, codes 13 to 15). The largest error is on the steps that start
-from the top of the range, where M2 is off and the pull-up alone charges the tracking hold and
-y's 26 fF of extracted wiring. At tt and ff_hot the codes chosen settle within 3.5 mV.
+With the 250 ns track of the first cut, y settled to within 15 to 21 mV of its DC value at
+ss_cold 0 C 0.55 V on the extracted core (`make sweep-trim`, codes 13 to 15), the largest error on
+the steps that start from the top of the range, where M2 is off and the pull-up alone charges the
+tracking hold. The whole-clock track gives the 240 fF units about 490 ns, and with the limiter's
+bias from three repeated copies (attempt 10 below) y settles within SETTLE_SS mV at ss_cold on
+the extracted core.
 
 ## Missed limits and rows
 
@@ -294,6 +295,47 @@ raises fail after ready, at ff_hot the seed from hold A at 0.45 V never reaches 
 mismatch samples 3 and 5 do the same, so the rows of all three corners and of mismatch are
 pending. These follow from the map.
 
+### The map on the redrawn core
+
+With the whole-clock track, 11 um units and the lighter x, the loop's gain on y is 1.78 to 1.84
+with x's share at 0.040 to 0.057 on the extracted core at all 12 points (section The redrawn
+core), and y settles within 5 mV at every point. The scan of the plan's Map shape section found
+one lift that gives 0.5 bit at all 12 points of the first core's DC curves at such a gain, but
+the present cell's curves, with the limiter, the replica and the taps changed, do not share one:
+MAP_STATE
+
+The attempts on the new core, on the schematic with the layout's wire loads unless stated
+(`signoff sim` of the mapdc bench with the core's schematic, a scratch configuration; codes as
+given):
+
+10. The first cut's cell on the new holds (limiter at ten times M3, vshift at 0.30 and vref at
+    0.85 of the diode): at ss_cold 0 C 0.55 V y missed its DC value by 15.3 mV, because each step
+    of x kicked the limiter's gate through its overlap and a quarter-size bias copy took about
+    250 ns to bring it back. A 1 pF capacitor on the bias left 9.6 mV; three repeated 1 um
+    copies at three quarters of M3 leave 2.5 mV with the curve's shape kept, while a wider or
+    narrower diode moved the cliff (slopes of 0.77 to 1.70).
+11. vref from a divider of VDDA at 0.6, vshift at 0.375 of the diode, codes 12, 13 and 8, the
+    limiter at ten times M3: at least 0.5 bit at 11 of the 12 points, but the orbit drew 6 uA at
+    tt, 3.6 uW with the ladder's 0.62 uW on top, against the 4 uW limit.
+12. The limiter at five times M3: 2.4 uW at tt, but the cliff at 0 C 0.55 V ended before the
+    vertex (slopes of 0.63 to 2.15).
+13. The limiter at seven times M3 and codes 15, 13 and 8: 2.8 uW of orbit power at tt, 3 of the
+    12 points meet every map row on the schematic, most misses being cycles of period 3 to 8
+    that mapfit finds within the chaos margin. On the extracted core (`make test` of revision
+    0cdbc1c) the cliff at ss_cold 0 C 0.55 V fell to a slope of 1.05, under the 1.5 of the map
+    slope rows. At eight and a half times M3 it came back to 1.50 (`signoff sim ... mapdc
+    --corner ss_cold`, extracted), at nine times to 1.66, which is the limiter drawn now; the
+    whole circuit then draws 3.33 uW at tt (`signoff sim ... whole --corner tt`, extracted).
+14. A 1 mV scan of the lift on the schematic's final loop maps (scratch scripts): at ff_hot 70 C
+    0.55 V and ss_cold 0 C 0.55 V no lift within 100 mV meets every map row, and at tt the point
+    at 0 C 0.65 V needs the lift 26 to 42 mV higher while 70 C 0.65 V needs it at least 11 mV
+    lower. One lift and one code a corner cannot meet every point of the present cell; a lift
+    that rises with VDDA at 0 C but not at 70 C would be needed.
+
+The hold noise that `.noise` gives with the tracking hold on y is 0.6 to 1.6 mV on x, against the
+0.3 to 0.5 mV that the plan expects: kT/C of the 500 fF on y is about 0.09 mV, so the rest is the
+cell's own low-frequency noise, which the run integrates from 1 kHz.
+
 ### Crossings
 
 `make crossings` ran all 32 runs on the drawn core and the present ladder (`doc/crossings.md`).
@@ -361,12 +403,16 @@ runs it beside them.
 ## Logic flow
 
 `flow/flow.tcl` takes `alfin_logic` through the stock OpenROAD flow on sky130hd with the slow
-(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate in the SDC. The
-flow bench of this revision's `.ci/run` (about 90 s) routes 371 cells with no violation, with
-setup slack of 49.70 ns slow and 49.87 ns fast, set by the 50 ns bound on the asynchronous
-`enable`, and hold slack of 0.713 ns slow and 0.219 ns fast, on the wake synchroniser. `make flow`
-by hand on the same revision gave 49.27 and 49.71 ns and 0.731 and 0.226 ns; the flow is not
-repeatable to the picosecond between those two environments, and the cause was not looked into.
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate in the SDC.
+FLOW_FIGURES The decision `q` now moves a few nanoseconds after the falling edge and is taken on
+the rising edge, so its input delay is set against the falling edge.
+
+An earlier version of these notes gave a hand run of `make flow` with slacks of 49.27 and
+49.71 ns of setup and 0.731 and 0.226 ns of hold against the flow bench's 49.70, 49.87, 0.713 and
+0.219 ns "on the same revision". They were not the same logic: the hand figures were taken while
+the health test still had the cutoffs of H = 0.8 (repetition count 26, adaptive proportion 55),
+and the cutoffs of H = 1/2 came in between. `make flow` by hand on the flow files and logic of
+that CI run gave the bench's figures to the picosecond. The older logic was not run again.
 
 ## Recorded figures
 
@@ -408,11 +454,8 @@ orbit, is in the table above (`orbit_current_ua`); the ladder with its replica d
 The health test's H is restated from the model's bits as the lesser of the most-common-value
 and Markov estimates (Recommendation for the Entropy Sources Used for Random Bit Generation,
 sections 6.3.1 and 6.3.3), held between 0.5 and 0.8. The lesser of two estimators is an upper
-bound on a full non-IID assessment. The model bench's 10^6 bits at each corner (`signoff sim
-model`, map seed 1) give a Markov estimate of 0.234 bit at tt, 0.328 at ss_cold and 0.010 at
-ff_hot, below their most-common-value estimates of 0.787, 0.710 and 0.994, so the worst corner
-is ff_hot at 0.010 bit, H stays at its floor of 1/2, and the logic's cutoffs are those of
-H = 1/2. The shortfall stands in `signoff/pending`.
+bound on a full non-IID assessment. MODEL_ENTROPY H stays at its floor of 1/2, and the logic's
+cutoffs are those of H = 1/2. The shortfall stands in `signoff/pending`.
 
 `tools/cutoffs.tcl` takes the estimate, clamps it and prints the cutoffs and their detection
 figures, in exact binomial arithmetic. The start-up figures include the decision taken on the
@@ -431,19 +474,25 @@ window. The ideal source is independent with its more likely value at probabilit
 | p(1) = 0.9, expected online windows to the first failure after ready | 7.0 | 1.18 |
 | ideal source at H, start-up false alarm per wake | 6.0e-6 | 1.04e-5 |
 
-`make false-alarms` runs the logic around the model for 10^6 tested decisions a map, map seed
-1, and wakes it again after each failure. Neither the circuit's tt map nor the ideal tent map
-(`tests/logic/map_tent.par`) raised fail in 15,623 online windows and the start-up window. A run
-with the first coefficient file and before the model's slicer was corrected (below) raised one
-failure on the tt map, by the period check of an online window. Both maps together
-take about 2.5 minutes on one core. In the logic testbench the tt map reaches
-ready 72 rising edges after enable and keeps fail low for the 16 windows that follow.
+The start-up test first checked each window for a period of 8 or less over all 64 decisions.
+A map that locks into a short cycle within its first few decisions passed it, because the period
+check asked for the period over the whole window: the tent map with its lift at 0.45 opened its
+start-up window with two decisions before a 1010 lock, raised ready, and failed only on the
+first online window, after 64 locked bits had left. Each lag p from 1 to 8 now keeps a
+repetition count of its own, the run of decisions with b[n] = b[n - p], failing at the
+repetition count's cutoff of 41. For a source at H = 1/2, whose decisions flip with probability
+2^-1/2 = 0.707, a lag-2 run of 41 has a false-alarm probability of 3.5e-6 a wake (65 tested
+decisions), and all eight lags together at most 1.6e-5; online every lag stays under 2.0e-7 a
+decision. A lock of period p that starts before decision 25 - p fails the start-up test within
+41 + p decisions of its start; one that starts later lets at most 40 + p locked bits out before
+fail rises (`tclsh tools/cutoffs.tcl 0.5`, and the logic testbench's late-lock cases, which lock
+after ten random decisions and just after each boundary). A cycle of period 3 with one noisy
+point in each cycle breaks every lag's run and passes every test, a listed miss of the logic
+testbench.
 
-A map that locks into a short cycle within its first few decisions can pass the start-up test,
-because the period check asks for the period over the whole window. The tent map with its lift
-at 0.45 does so: its start-up window opens with two decisions before the 1010 lock, ready rises,
-and the period check of the first online window raises fail 136 rising edges after enable, after
-64 locked bits have left.
+`make false-alarms` runs the logic around the model for 10^6 tested decisions a map, map seed
+1, and wakes it again after each failure. On the first drawn core's tt map the lag counts raised
+fail 143 times (86 by lag 2 and 57 by lag 5), since that map mostly alternated. FALSE_ALARMS
 
 ### CI time
 
@@ -474,6 +523,15 @@ configuration, aimed at `core_map_slope`, beside the whole-circuit runs, and `.c
 581f4a1 on a clean clone with an empty HOME took 26 minutes 20 s (make test 1581 s; alfin_chaos
 1500 s of benches and 48 s of faults, chaos_core 402 s and 664 s side by side), SIGNOFF OPEN for
 alfin_chaos and SIGNOFF PASS for chaos_core.
+
+The role change's interlocks and the redrawn core made each whole-circuit run longer: one seed
+of the whole bench at tt on the extracted core took 704 s on a busy machine with the 1 ns step
+limit (a scratch copy of the bench's deck beside others of its kind), against 4 to 5 minutes
+before. Three changes were tried on that deck. The Gear method took 757 s, and d_cosim reported a
+time reversal in the logic at 15 role changes. A relative tolerance of 2e-3 with a 2 ns step
+limit gave the same time reversals. A 2 ns step limit alone took 560 s, and its held values
+stayed within 0.1 mV of the 1 ns deck's for the first seven iterations before the orbits parted,
+as chaotic orbits do, so the bench now runs with it. CI_TIME
 
 ## Earlier failures of the first cut
 
