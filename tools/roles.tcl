@@ -1,15 +1,8 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "roles: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; run this through signoff"
-    }
-}
+set tool roles
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+require_signoff
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set bench [file join $root benches roles.sp]
@@ -21,19 +14,11 @@ foreach path [list $bench $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)] {
 if {[auto_execok ngspice] eq ""} {
     fail "ngspice is not on PATH"
 }
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
-close $channel
-
-set channel [open $bench r]
-set lines [split [read $channel] \n]
-close $channel
-set body [join [lrange $lines 1 end] \n]
+write_spiceinit $folder $root
+set body [deck_body $bench]
 
 # the extracted core is flat, and its nets carry the schematic's path with _ for each level
-set channel [open $env(SIGNOFF_NETLIST) r]
-set netlist [read $channel]
-close $channel
+set netlist [read_text $env(SIGNOFF_NETLIST)]
 if {[regexp {\mxhold_xa_trkd\M} $netlist]} {
     set body [string map {{set hold = xcore.xhold.x} {set hold = xcore.xhold_x}
                           {set join = .} {set join = _}} $body]

@@ -1,15 +1,8 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "whole: $message"
-    exit 1
-}
-
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![info exists ::env($name)]} {
-        fail "$name is not set; run this through signoff"
-    }
-}
+set tool whole
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+require_signoff
 set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set logic [file join $root build rtl alfin_cosim.vvp]
@@ -31,20 +24,12 @@ if {[auto_execok ngspice] eq ""} {
 
 # d_cosim finds the logic and the includes relative to the run folder
 file copy -force $logic [file join $folder alfin_cosim.vvp]
-set channel [open [file join $folder .spiceinit] w]
-puts $channel "setcs sourcepath = ( \$sourcepath '$root' )"
-close $channel
-
-set channel [open $bench r]
-set lines [split [read $channel] \n]
-close $channel
-set body [join [lrange $lines 1 end] \n]
+write_spiceinit $folder $root
+set body [deck_body $bench]
 
 # the drawn core is extracted flat, and its layout labels the hold plates xhold_xa_top1 and so
 # on, so the seeds' initial conditions name those nets when the netlist is the extracted one
-set channel [open $env(SIGNOFF_NETLIST) r]
-set netlist [read $channel]
-close $channel
+set netlist [read_text $env(SIGNOFF_NETLIST)]
 if {[regexp {\mxhold_xa_top1\M} $netlist]} {
     set body [string map {xcore.xhold.xa. xcore.xhold_xa_ xcore.xhold.xb. xcore.xhold_xb_} $body]
 }

@@ -206,17 +206,9 @@ module alfin_logic_tb #(parameter bit MAP = 1'b0);
     end
 
     // reference start-up verdict
+    // k equal decisions in a row are k - 1 lag-1 repeats
     function automatic int longest_run(logic [WINDOW-1:0] window);
-        int run;
-        int longest;
-        run = 1;
-        longest = 1;
-        for (int n = 1; n < WINDOW; n++) begin
-            run = window[n] == window[n-1] ? run + 1 : 1;
-            if (run > longest)
-                longest = run;
-        end
-        return longest;
+        return longest_lag_run(window, 1) + 1;
     endfunction
 
     function automatic int first_value_count(logic [WINDOW-1:0] window);
