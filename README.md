@@ -38,7 +38,7 @@ held value.
 | map cell | `circuits/map_cell.sp` | `x y vc vdda wake vss` |
 | hold pair | `circuits/th_pair.sp` | `y x vshift vstart preset lclk sample trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
 | core | `circuits/chaos_core.sp` | `x y vc vshift vstart preset lclk sample vdda wake trk_a trk_b sel_a sel_b lift_a lift_b dvdd vss` |
-| latch | `circuits/latch.sp` | `inp inn clk q qb dvdd vss` |
+| latch | `circuits/latch.sp` | `inp inn sample q qb dvdd vss` |
 | bias ladder | `circuits/vc_ladder.sp` | `vdda wake t0 t1 t2 t3 vc vshift vstart vref dvdd vss` |
 | analog top | `circuits/alfin_chaos.sp` | `vdda dvdd vss enable clk t0 t1 t2 t3 enable_logic clk_logic wake trk_a trk_b sel_a sel_b lift_a lift_b preset lclk q` |
 | logic | `rtl/alfin_logic.sv`, `rtl/alfin_cosim.sv` | see the logic's port list |
@@ -47,46 +47,51 @@ held value.
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of revision 581f4a1 on 2026-12-26
-(SIGNOFF OPEN for alfin_chaos, SIGNOFF PASS for chaos_core, 26 minutes 20 s on 8 cores), except
-the crossings row, which names its own run. The map, whole-circuit and sleep rows run on the core extracted from
-its layout, with the ladder and the latch as schematics; the offset row runs on the latch's
-schematic. Rows that are not met are listed with their reasons in `signoff/pending`, and the
-design notes give each attempt.
+Every figure below comes from `.ci/run` on a clean clone of revision a509eae on 2026-12-26 with
+an empty HOME (SIGNOFF PASS for chaos_core; alfin_chaos ended SIGNOFF FAIL only because
+`function_mismatch_cycles`, without a value at two mismatch samples, was missing from
+`signoff/pending`, which now holds it; 58 minutes 44 s on 8 cores), except the crossings row,
+which names its own run. The map, whole-circuit, role-change and sleep rows run on the core
+extracted from its layout, with the ladder and the latch as schematics; the offset row runs on
+the latch's schematic. Rows that are not met are listed with their reasons in `signoff/pending`,
+and the design notes give each attempt.
 
 | figure | limit | result | netlist | corner |
 |---|---|---|---|---|
-| enable to ready | at most 40 us | 35.75 us | extracted core | tt, both seeds |
-| ones fraction, 128 bits | 0.35 to 0.65 | 0.375 and 0.398 | extracted core | tt, both seeds |
-| cycles of period 8 or less | none | none | extracted core | tt, both seeds |
-| fail raised, bits before ready | none | none | extracted core | tt, both seeds |
-| whole circuit at ss_cold | ready, no fail, 128 bits | ready at 35.75 us, fail after ready on the seed from 0 V | extracted core | not met |
-| whole circuit at ff_hot | ready, no fail, 128 bits | the seed from hold A at 0.45 V never reaches ready | extracted core | not met |
-| whole circuit over mismatch | 8 samples | 6 met (ones 0.375 to 0.453), 2 take no 128 bits | extracted core | tt, not met |
-| analog rail power, running | at most 4 uW | 2.56 and 2.60 uW | extracted core | tt |
-| analog rail sleep current | at most 50 nA | 1.83 nA | extracted core | ff_hot |
-| comparator offset sigma | at most 10 mV | 5.91 mV | schematic | tt, 30 mismatch samples |
-| map cliff slope | at least 1.5 | 1.82 to 2.70 | extracted core | 3 corners at 0/70 C, 0.55/0.65 V |
-| fixed point inside the cliff | at least 0 mV | 67.6 to 90.2 mV | extracted core | same 12 points |
-| hold range margin | at least 0 mV | -24.5 to 34.9 mV, missed at 5 points | extracted core | same 12 points |
-| loop-map entropy (project row) | at least 0.5 bit | 0.01 to 0.50 bit | extracted core | same 12 points, not met |
-| loop-map cycles of period 8 or less (project row) | none | period 3 at 0 C 0.65 V, period 8 at ff_hot 70 C 0.55 V | extracted core | same 12 points, not met |
-| settling of y (project row) | at most 5 mV | 0.1 to 3.5 mV, 18.4 mV at ss_cold 0 C 0.55 V | extracted core | same 12 points |
-| core map slope (`chaos_core`) | at least 1.5 | met at all 12 points; DRC and LVS clean | extracted core | 3 corners, 4 points |
-| crossings, outside CI | every row | offset and sleep met at all 8; map entropy missed at all 8; whole circuit takes 128 bits at 3 of 8 | extracted core | `make crossings`, `doc/crossings.md` |
-| model against the extracted loop map | at most 10 mV RMS over 33 points | 5.27, 4.18 and 7.31 mV | model and extracted core | tt, ss_cold, ff_hot |
-| model's bits, 10^6 (stretch rows) | MCV at least 0.9 bit, lag-1 at most 0.05 | MCV 0.71 to 0.99 bit, lag-1 -0.64 to -1.00, Markov 0.01 to 0.33 bit | model | tt, ss_cold, ff_hot, not met |
-| logic testbench and reset test | no failure, no unknown | 45 cases (27 on bit sequences, 18 around the map model), 0 failures, 0 unknown | RTL and model | Icarus |
-| logic through the stock flow | no routing violation, no negative slack | 0 violations; setup 49.70 and 49.87 ns, hold 0.713 and 0.219 ns | routed sky130hd | slow and fast Liberty, 5% derate |
+| enable to ready | at most 40 us | 36.25 us | extracted core | tt and ff_hot, both seeds |
+| ones fraction, 128 bits | 0.35 to 0.65 | 0.367 and 0.398 | extracted core | tt, both seeds |
+| cycles of period 8 or less | none | none | extracted core | tt and ff_hot, both seeds |
+| fail raised, bits before ready | none | none | extracted core | tt and ff_hot, both seeds |
+| whole circuit at ss_cold | ready, no fail, 128 bits | ready never rises: the map at 0 C 0.55 V sits on a fixed point | extracted core | not met |
+| whole circuit at ff_hot | ones fraction 0.35 to 0.65 | 0.156 and 0.141 | extracted core | not met |
+| whole circuit over mismatch | 8 samples | 6 met (ones 0.352 to 0.484), samples 1 and 5 lock into a cycle of period 4 | extracted core | tt, not met |
+| analog rail power, running | at most 4 uW | 3.31 and 3.33 uW | extracted core | tt |
+| analog rail sleep current | at most 50 nA | 0.17 nA | extracted core | ff_hot |
+| comparator offset sigma | at most 10 mV | 5.73 mV | schematic | tt, 30 mismatch samples |
+| map cliff slope | at least 1.5 | 1.66 to 3.59 | extracted core | 3 corners at 0/70 C, 0.55/0.65 V |
+| fixed point inside the cliff | at least 0 mV | 20.4 to 70.4 mV | extracted core | same 12 points |
+| hold range margin | at least 0 mV | -1.0 mV at ss_cold 0 C 0.55 V, 13.0 to 92.5 mV at the other 11 | extracted core | same 12 points, not met |
+| loop gain on y (project row) | at least 1.75 | 1.768 to 1.842 | extracted core | same 12 points |
+| x's share (project row) | at most 0.10 | 0.040 to 0.058 | extracted core | same 12 points |
+| loop-map entropy (project row) | at least 0.5 bit | 0 to 0.99 bit, under 0.5 at 3 points | extracted core | same 12 points, not met |
+| loop-map cycles of period 8 or less (project row) | none | periods 1 to 5 at 9 of the 12 points | extracted core | same 12 points, not met |
+| settling of y (project row) | at most 5 mV | 0.3 to 3.5 mV | extracted core | same 12 points |
+| role change, least gap between conflicting switches (project row) | above 0 ns | 1.40, 2.62 and 0.86 ns | extracted core | tt, ss_cold, ff_hot |
+| core map slope (`chaos_core`) | at least 1.5 | met at all 12 points; DRC and LVS clean; both faults caught | extracted core | 3 corners, 4 points |
+| crossings, outside CI | every row | not run on the redrawn core; `doc/crossings.md` holds the first drawn core's | | pending |
+| model against the extracted loop map | at most 10 mV RMS over 33 points | 1.97, 1.64 and 2.67 mV | model and extracted core | tt, ss_cold, ff_hot |
+| model's bits, 10^6 (stretch rows) | MCV at least 0.9 bit, lag-1 at most 0.05 | MCV 0.78, 0 and 0.32 bit, lag-1 -0.20, 0.67 and -0.25, Markov 0.76, 0 and 0.42 bit | model | tt, ss_cold, ff_hot, not met |
+| logic testbench and reset test | no failure, no unknown | 72 cases, 0 failures, 0 unknown, one listed miss (a period-3 cycle with one noisy point) | RTL and model | Icarus |
+| logic through the stock flow | no routing violation, no negative slack | 0 violations; setup 49.40 and 49.76 ns, hold 0.682 and 0.208 ns | routed sky130hd | slow and fast Liberty, 5% derate |
 
-The bits meet the rows at tt but mostly alternate, so they carry far less than one bit each.
-The loop map of the drawn core has a gain of about 1.25 on y where the plan needs two, and its
-rising branch barely expands; a scratch evaluation on the measured curves finds that a gain of
-about 1.75 would serve the present cell, and the design notes give the cause, nine attempts and
-the next step. The model of the map follows the drawn core within 4 to 8 mV RMS, and its bits
-give 0.01 to 0.33 bit in the Markov estimate, so the health test is held at its floor of H = 0.5
-(repetition count 41, adaptive proportion 61; `tools/cutoffs.tcl`). The datasheet,
-`doc/datasheet.md`, gives every row at every corner, the health test and the model.
+The loop's gain on y is now about 1.8, and the bits at tt are no longer mostly alternating: the
+model's 10^6 bits at tt give 0.78 bit in the most-common-value and 0.76 in the Markov estimate.
+The map rows still miss at several points: short cycles within the chaos margin, a fixed point
+at ss_cold's own point that keeps the whole circuit from ready there, and two mismatch samples
+that lock. The design notes give the cause and each attempt. The health test is held at its
+floor of H = 0.5 (repetition count 41, adaptive proportion 61 and a repetition count for each
+lag up to 8; `tools/cutoffs.tcl`). The datasheet, `doc/datasheet.md`, gives every row at every
+corner, the health test and the model.
 
 ## Use
 

@@ -142,7 +142,7 @@ was not measured again by hand. With the low wiring, bottom2 meets the 6 fF of t
 and top1 comes to about 5.8 fF with its devices, while x with its top plate is still about 11 to
 12 fF by that estimate against R35's 10 fF. The loop's gain and x's share are what that target
 was for, and they are measured directly: on the extracted core the one-step fit of `mapdc` gives
-a loop gain on y of 1.78 to 1.84 and an x share of 0.040 to 0.057 at the 12 points of the map rows
+a loop gain on y of 1.77 to 1.84 and an x share of 0.040 to 0.058 at the 12 points of the map rows
 (section Recorded figures), against 1.23 to 1.28 and 0.15 to 0.18 on the first drawn core.
 
 The steps that took the loop gain there, on the schematic with the layout's wire loads (4 fF on
@@ -186,7 +186,9 @@ Two failures were met on the schematic (`signoff sim ... roles --schematic`, tt)
    ff_hot, because it is fast; the tied nor3 with the nors' pfets at 0.84 um gives 0.21 ns at
    tt, 0.43 ns at ss_cold and 0.11 ns at ff_hot on the schematic. Two more inverters in each
    break-before-make feedback added only 34 ps at ff_hot and were left out. On the extracted core
-   the wiring slows every gate and the least gap at ff_hot is 0.86 ns.
+   the wiring slows every gate, and the reference run (section Recorded figures) gives least gaps
+of 1.40 ns at tt, 2.62 ns at ss_cold and 0.86 ns at ff_hot, with the old source tracking again
+8.2, 14.3 and 5.5 ns after the edge.
 
 ### The ladder's taps after wake
 
@@ -210,7 +212,7 @@ With the 250 ns track of the first cut, y settled to within 15 to 21 mV of its D
 ss_cold 0 C 0.55 V on the extracted core (`make sweep-trim`, codes 13 to 15), the largest error on
 the steps that start from the top of the range, where M2 is off and the pull-up alone charges the
 tracking hold. The whole-clock track gives the 240 fF units about 490 ns, and with the limiter's
-bias from three repeated copies (attempt 10 below) y settles within SETTLE_SS mV at ss_cold on
+bias from three repeated copies (attempt 10 below) y settles within 2.1 to 3.5 mV at ss_cold on
 the extracted core.
 
 ## Missed limits and rows
@@ -297,12 +299,22 @@ pending. These follow from the map.
 
 ### The map on the redrawn core
 
-With the whole-clock track, 11 um units and the lighter x, the loop's gain on y is 1.78 to 1.84
-with x's share at 0.040 to 0.057 on the extracted core at all 12 points (section The redrawn
+With the whole-clock track, 11 um units and the lighter x, the loop's gain on y is 1.77 to 1.84
+with x's share at 0.040 to 0.058 on the extracted core at all 12 points (section The redrawn
 core), and y settles within 5 mV at every point. The scan of the plan's Map shape section found
 one lift that gives 0.5 bit at all 12 points of the first core's DC curves at such a gain, but
 the present cell's curves, with the limiter, the replica and the taps changed, do not share one:
-MAP_STATE
+in the reference run (the `.ci/run` of revision a509eae on a clean clone with an empty HOME)
+the map meets its slope, fixed-point and settling rows at all 12 points, but mapfit finds cycles
+of period 1 to 5 within the chaos margin at 9 of them, the entropy is under 0.5 bit at ss_cold
+0 C 0.55 V (0), ss_cold 70 C 0.55 V (0.49) and ff_hot 70 C 0.65 V (0.38), and at ss_cold 0 C
+0.55 V, the corner's own point, the map has a stable fixed point near vref (range margin
+-1.0 mV, every decision 0), so the whole circuit never reaches ready there. Over mismatch at tt
+two of the eight samples (1 and 5) lock into a cycle of period 4 and never reach ready from 0 V.
+The bits are no longer mostly alternating: at tt the loop map gives 0.58 to 0.99 bit, and the
+model's 10^6 bits give 0.78 bit in the most-common-value and 0.76 in the Markov estimate with a
+lag-1 autocorrelation of -0.20, against 0.79, 0.23 and -0.73 on the first drawn core. Closing the
+map rows at every point and sample is the next work.
 
 The attempts on the new core, on the schematic with the layout's wire loads unless stated
 (`signoff sim` of the mapdc bench with the core's schematic, a scratch configuration; codes as
@@ -332,7 +344,7 @@ given):
     lower. One lift and one code a corner cannot meet every point of the present cell; a lift
     that rises with VDDA at 0 C but not at 70 C would be needed.
 
-The hold noise that `.noise` gives with the tracking hold on y is 0.6 to 1.6 mV on x, against the
+The hold noise that `.noise` gives with the tracking hold on y is 0.57 to 1.41 mV on x in the reference run, against the
 0.3 to 0.5 mV that the plan expects: kT/C of the 500 fF on y is about 0.09 mV, so the rest is the
 cell's own low-frequency noise, which the run integrates from 1 kHz.
 
@@ -404,7 +416,9 @@ runs it beside them.
 
 `flow/flow.tcl` takes `alfin_logic` through the stock OpenROAD flow on sky130hd with the slow
 (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5% derate in the SDC.
-FLOW_FIGURES The decision `q` now moves a few nanoseconds after the falling edge and is taken on
+In the reference run the flow bench routes the logic with no violation, with setup slack of
+49.40 ns slow and 49.76 ns fast, set by the 50 ns bound on the asynchronous `enable`, and hold
+slack of 0.682 ns slow and 0.208 ns fast. The decision `q` now moves a few nanoseconds after the falling edge and is taken on
 the rising edge, so its input delay is set against the falling edge.
 
 An earlier version of these notes gave a hand run of `make flow` with slacks of 49.27 and
@@ -418,43 +432,47 @@ that CI run gave the bench's figures to the picosecond. The older logic was not 
 
 ### Map figures
 
-From `make sweep-trim` on the extracted core, at the code chosen for each process corner (the
-same netlists and deck as the CI run). The slope and the fixed-point, range and chaos margins
-are taken on the loop map, the DC curve corrected to the one-step transient; the entropy is the
-lesser of the most-common-value and Markov estimates of the vref bits along 10^5 iterations
-with the hold noise that `.noise` estimates (1.0 to 1.2 mV rms on x); the shortest cycle is
-searched without noise.
+From the reference run (the `.ci/run` of revision a509eae on a clean clone with an empty HOME),
+on the extracted core at the code chosen for each process corner. The slope and the
+fixed-point, range and chaos margins are taken on the loop map, the DC curve corrected to the
+one-step transient; the loop gain, x share and lift are the least-squares fit of the one-step
+points to x' = G y + a x + c; the entropy is the lesser of the most-common-value and Markov
+estimates of the vref bits along 10^5 iterations with the hold noise that `.noise` estimates
+with the tracking hold on y (the noise column, rms on x); the shortest cycle is searched without
+noise.
 
-| corner | temp | vdda | code | slope | fixed margin (mV) | range margin (mV) | shortest cycle | entropy (bit) | Lyapunov (bit) | chaos margin (mV) | ones | lag-1 | settling (mV) | orbit current (uA) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 C | 0.55 V | 11 | 2.07 | 79.9 | 13.5 | none | 0.33 | 0.49 | -43 | 0.39 | -0.64 | 2.4 | 1.97 |
-| tt | 0 C | 0.65 V | 11 | 2.53 | 74.7 | 17.3 | 3 | 0.50 | -1.19 | 4 | 0.33 | -0.50 | 0.1 | 5.55 |
-| tt | 70 C | 0.55 V | 11 | 1.91 | 87.6 | -15.2 | none | 0.01 | 0.08 | -85 | 0.50 | -1.00 | 0.2 | 3.12 |
-| tt | 70 C | 0.65 V | 11 | 2.17 | 67.6 | 3.4 | none | 0.20 | 0.50 | -30 | 0.56 | -0.77 | 0.2 | 5.08 |
-| ss_cold | 0 C | 0.55 V | 14 | 1.96 | 81.2 | 13.3 | none | 0.35 | 0.49 | -21 | 0.38 | -0.62 | 18.4 | 1.44 |
-| ss_cold | 0 C | 0.65 V | 14 | 2.70 | 77.0 | -4.7 | 3 | 0.50 | -0.41 | 27 | 0.33 | -0.50 | 0.4 | 5.17 |
-| ss_cold | 70 C | 0.55 V | 14 | 2.04 | 90.2 | -3.6 | none | 0.03 | 0.35 | -57 | 0.49 | -0.97 | 1.1 | 2.58 |
-| ss_cold | 70 C | 0.65 V | 14 | 2.29 | 72.2 | 26.7 | none | 0.16 | 0.48 | -37 | 0.47 | -0.80 | 0.2 | 4.80 |
-| ff_hot | 0 C | 0.55 V | 4 | 1.86 | 73.4 | -11.1 | none | 0.05 | 0.31 | -200 | 0.48 | -0.94 | 3.5 | 2.04 |
-| ff_hot | 0 C | 0.65 V | 4 | 2.50 | 69.1 | 34.9 | 3 | 0.49 | -0.39 | -3 | 0.34 | -0.51 | 0.2 | 5.03 |
-| ff_hot | 70 C | 0.55 V | 4 | 1.82 | 83.2 | -24.5 | 8 | 0.01 | -0.09 | -200 | 0.50 | -1.00 | 0.2 | 3.24 |
-| ff_hot | 70 C | 0.65 V | 4 | 2.19 | 67.8 | 3.1 | none | 0.10 | 0.44 | -81 | 0.53 | -0.88 | 0.2 | 4.81 |
-
+| corner | temp | vdda | code | slope | fixed margin (mV) | range margin (mV) | shortest cycle | entropy (bit) | Lyapunov (bit) | chaos margin (mV) | ones | loop gain | x share | lift (V) | settling (mV) | noise (mV) | orbit current (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 C | 0.55 V | 13 | 2.67 | 53.6 | 76.3 | none | 0.58 | 0.59 | 13 | 0.44 | 1.808 | 0.046 | 0.139 | 1.3 | 0.67 | 2.04 |
+| tt | 0 C | 0.65 V | 13 | 3.51 | 59.3 | 38.8 | 4 | 0.99 | -0.01 | 40 | 0.50 | 1.801 | 0.047 | 0.152 | 0.6 | 0.58 | 7.09 |
+| tt | 70 C | 0.55 V | 13 | 2.77 | 66.8 | 46.2 | 3 | 0.59 | 0.22 | 55 | 0.50 | 1.785 | 0.045 | 0.133 | 0.7 | 0.61 | 4.11 |
+| tt | 70 C | 0.65 V | 13 | 2.95 | 50.5 | 92.5 | 3 | 0.50 | -0.03 | 19 | 0.33 | 1.797 | 0.050 | 0.134 | 0.5 | 0.67 | 7.18 |
+| ss_cold | 0 C | 0.55 V | 15 | 1.66 | 20.4 | -1.0 | 1 | 0.00 | -1.43 | -26 | 0.00 | 1.842 | 0.044 | 0.132 | 3.5 | 1.41 | 1.26 |
+| ss_cold | 0 C | 0.65 V | 15 | 3.59 | 64.5 | 13.0 | 4 | 0.94 | 0.63 | 81 | 0.52 | 1.817 | 0.042 | 0.157 | 2.1 | 0.57 | 4.93 |
+| ss_cold | 70 C | 0.55 V | 15 | 2.75 | 70.4 | 33.2 | none | 0.49 | 0.56 | -13 | 0.53 | 1.807 | 0.040 | 0.135 | 2.8 | 0.60 | 2.72 |
+| ss_cold | 70 C | 0.65 V | 15 | 3.14 | 58.8 | 66.6 | 3 | 0.62 | 0.54 | 59 | 0.40 | 1.811 | 0.043 | 0.142 | 1.4 | 0.68 | 5.70 |
+| ff_hot | 0 C | 0.55 V | 8 | 2.84 | 52.0 | 65.4 | 5 | 0.68 | 0.71 | 22 | 0.38 | 1.787 | 0.053 | 0.135 | 0.6 | 0.57 | 2.73 |
+| ff_hot | 0 C | 0.65 V | 8 | 3.46 | 53.7 | 62.3 | 4 | 0.67 | 0.66 | 15 | 0.37 | 1.783 | 0.054 | 0.145 | 0.7 | 0.58 | 6.77 |
+| ff_hot | 70 C | 0.55 V | 8 | 2.71 | 61.0 | 69.0 | 3 | 0.50 | -0.13 | 24 | 0.33 | 1.768 | 0.052 | 0.128 | 0.3 | 0.61 | 5.08 |
+| ff_hot | 70 C | 0.65 V | 8 | 2.94 | 44.6 | 49.1 | none | 0.38 | 0.54 | -6 | 0.23 | 1.782 | 0.058 | 0.126 | 0.3 | 0.67 | 7.07 |
 
 ### Orbit power at tt
 
-The mean VDDA power over the 128 iterations after ready is 2.60 and 2.56 uW at tt for the two
-seeds, and 2.47 to 2.89 uW over the 8 mismatch samples (`make signoff`, extracted core), within
-the 4 uW limit and the 3 uW budget. The map cell's own current, weighted over the loop map's
-orbit, is in the table above (`orbit_current_ua`); the ladder with its replica draws about
-0.5 uA at tt.
+The mean VDDA power over the 128 iterations after ready is 3.31 and 3.33 uW at tt for the two
+seeds in the reference run, within the 4 uW limit but over the plan's 3 uW, and 2.87 to 4.56 uW
+over the six mismatch samples that reach ready. The ladder draws about 1 uA of it, 0.62 uW at tt
+against the plan's 0.2 uW, since its taps must settle within the 2 us after wake (section The
+ladder's taps after wake). The map cell's own current, weighted over the loop map's orbit, is in
+the table above (`orbit_current_ua`).
 
 ### Health test
 
 The health test's H is restated from the model's bits as the lesser of the most-common-value
 and Markov estimates (Recommendation for the Entropy Sources Used for Random Bit Generation,
 sections 6.3.1 and 6.3.3), held between 0.5 and 0.8. The lesser of two estimators is an upper
-bound on a full non-IID assessment. MODEL_ENTROPY H stays at its floor of 1/2, and the logic's
+bound on a full non-IID assessment. In the reference run the model bench's 10^6 bits at each corner (map seed 1) give a Markov
+estimate of 0.756 bit at tt, 0.418 at ff_hot and 0 at ss_cold, where the map sits on a fixed
+point, and most-common-value estimates of 0.781, 0.322 and 0, so the worst corner is ss_cold. H stays at its floor of 1/2, and the logic's
 cutoffs are those of H = 1/2. The shortfall stands in `signoff/pending`.
 
 `tools/cutoffs.tcl` takes the estimate, clamps it and prints the cutoffs and their detection
@@ -492,7 +510,10 @@ testbench.
 
 `make false-alarms` runs the logic around the model for 10^6 tested decisions a map, map seed
 1, and wakes it again after each failure. On the first drawn core's tt map the lag counts raised
-fail 143 times (86 by lag 2 and 57 by lag 5), since that map mostly alternated. FALSE_ALARMS
+fail 143 times (86 by lag 2 and 57 by lag 5), since that map mostly alternated. On the redrawn core's tt map (the model bench's coefficients at
+tt of revision e81b643, copied into `tests/logic/map_tt.par`) and on the ideal tent map, the run
+at revision 58b0086 raised no fail in the start-up window or in 15,623 online windows, by any
+test. Both maps together take about three minutes on one core.
 
 ### CI time
 
@@ -531,7 +552,12 @@ before. Three changes were tried on that deck. The Gear method took 757 s, and d
 time reversal in the logic at 15 role changes. A relative tolerance of 2e-3 with a 2 ns step
 limit gave the same time reversals. A 2 ns step limit alone took 560 s, and its held values
 stayed within 0.1 mV of the 1 ns deck's for the first seven iterations before the orbits parted,
-as chaotic orbits do, so the bench now runs with it. CI_TIME
+as chaotic orbits do, so the bench now runs with it. The reference run's `.ci/run` took 58 minutes 44 s on 8 cores (make test 3524 s; alfin_chaos
+and chaos_core side by side, chaos_core's two faults taking 1633 s of map runs), against the aim
+of 30 minutes, so the aim is missed and stands in `signoff/pending` (`ci_time`). The eight
+whole-circuit jobs of the first wave, two seeds each on 8 cores beside the drawn core's map runs,
+took about 25 minutes. Cutting it further needs a cheaper whole-circuit run than these
+transistor-level interlocks give, for instance drivers with fewer gates, or fewer events per edge.
 
 ## Earlier failures of the first cut
 
