@@ -217,7 +217,9 @@ the extracted core.
 
 ## Missed limits and rows
 
-On the extracted core the map gives at most 0.35 bit at the corners' own points and at most 0.50
+The attempts below up to the ninth were made on the first drawn core and its 250 ns track, and
+the section The map on the redrawn core takes them up on the present one. On the first drawn
+core's extraction the map gave at most 0.35 bit at the corners' own points and at most 0.50
 bit anywhere, where the 0.50 comes from a cycle of period 3 that the noise dithers (table below).
 Two causes add. First the vertex: past it M1 carries (y - y_floor) / RL, so its gate-source drop
 grows by nUt for each nUt of y, and the follower only reaches 0.75 about 100 mV above the floor.
@@ -285,17 +287,16 @@ instance a tracking hold that is first reset near the expected y through a low-i
 or a rising branch made by a gain stage rather than a follower, whose vertex would also be sharper
 than a follower whose current starts from zero there. Three stacked units would overshoot (above).
 
-The rows missed, with their best figures at the chosen codes, are in `signoff/pending`:
+On the first drawn core, the rows missed, with their best figures at the chosen codes, were:
 `map_range` (-24.5 mV at ff_hot 70 C 0.55 V; missed at 5 of the 12 points), `map_no_short_period`
 (cycles of period 3 at 0.65 V and 0 C on every corner and of period 8 at ff_hot 70 C 0.55 V),
 `map_entropy` (0.01 to 0.50 bit) and `map_settle` (18.4 mV at ss_cold 0 C 0.55 V, met at the other
-11 points). The whole circuit on the extracted core (`make signoff` by hand, the same
-run as CI) reaches ready at 35.75 us at tt and ss_cold and meets every row at tt, with ones
+11 points). The whole circuit on that core (`make signoff` by hand, the same run as CI)
+reached ready at 35.75 us at tt and ss_cold and met every row at tt, with ones
 fractions of 0.375 and 0.398, but its bits mostly alternate (first bits from 0 V:
 0100101010100101001010101001010101001010000101000001010010101010). At ss_cold the seed from 0 V
-raises fail after ready, at ff_hot the seed from hold A at 0.45 V never reaches ready, and over
-mismatch samples 3 and 5 do the same, so the rows of all three corners and of mismatch are
-pending. These follow from the map.
+raised fail after ready, at ff_hot the seed from hold A at 0.45 V never reached ready, and over
+mismatch samples 3 and 5 did the same.
 
 ### The map on the redrawn core
 
