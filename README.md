@@ -5,8 +5,8 @@ node. A three-slope transfer cell is closed in a loop through a ping-pong pair o
 track-and-holds, so the held voltage iterates a chaotic map once per 2 MHz clock. A StrongARM
 latch slices each held value into one bit, and a SystemVerilog start-up and online health test
 (NIST SP 800-90B, section 4.4) releases the bits once the start-up test has passed. The IP wakes
-on `enable`, raises `ready` within 40 us and draws under 2 nA from the analog rail while
-asleep at ff_hot.
+on `enable`, raises `ready` within 40 us at tt and ff_hot's own points (section Results) and
+draws under 2 nA from the analog rail while asleep at ff_hot.
 
 The technique is the multiple-slope nonlinear transfer cell of M. Sachdev, "An Insightful
 Methodology for CMOS Logic and Analog Circuit Design with 500 mV Supply Voltage", section 4.4,
@@ -51,19 +51,23 @@ Every figure below comes from `.ci/run` on a clean clone of revision a509eae on 
 an empty HOME (SIGNOFF PASS for chaos_core; alfin_chaos ended SIGNOFF FAIL only because
 `function_mismatch_cycles`, without a value at two mismatch samples, was missing from
 `signoff/pending`, which now holds it; 58 minutes 44 s on 8 cores), except the crossings row,
-which names its own run. The map, whole-circuit, role-change and sleep rows run on the core
-extracted from its layout, with the ladder and the latch as schematics; the offset row runs on
-the latch's schematic. Rows that are not met are listed with their reasons in `signoff/pending`,
-and the design notes give each attempt.
+which names its own run, and the whole circuit away from the corners' own points, which comes
+from runs outside CI and gives no figure. The whole bench runs each corner at its own point
+alone: 27 C and 0.60 V at tt, 0 C and 0.55 V at ss_cold, 70 C and 0.65 V at ff_hot. The map,
+whole-circuit, role-change and sleep rows run on the core extracted from its layout, with the
+ladder and the latch as schematics; the offset row runs on the latch's schematic. Rows that are
+not met are listed with their reasons in `signoff/pending`, and the design notes give each
+attempt.
 
 | figure | limit | result | netlist | corner |
 |---|---|---|---|---|
-| enable to ready | at most 40 us | 36.25 us | extracted core | tt and ff_hot, both seeds |
-| ones fraction, 128 bits | 0.35 to 0.65 | 0.367 and 0.398 | extracted core | tt, both seeds |
-| cycles of period 8 or less | none | none | extracted core | tt and ff_hot, both seeds |
-| fail raised, bits before ready | none | none | extracted core | tt and ff_hot, both seeds |
+| enable to ready | at most 40 us | 36.25 us | extracted core | tt and ff_hot's own points, both seeds |
+| ones fraction, 128 bits | 0.35 to 0.65 | 0.367 and 0.398 | extracted core | tt's own point, both seeds |
+| cycles of period 8 or less | none | none | extracted core | tt and ff_hot's own points, both seeds |
+| fail raised, bits before ready | none | none | extracted core | tt and ff_hot's own points, both seeds |
 | whole circuit at ss_cold | ready, no fail, 128 bits | ready never rises: the map at 0 C 0.55 V sits on a fixed point | extracted core | not met |
 | whole circuit at ff_hot | ones fraction 0.35 to 0.65 | 0.156 and 0.141 | extracted core | not met |
+| whole circuit away from the corners' own points | ready, no fail, 128 bits, ones 0.35 to 0.65 | at tt 0 C 0.65 V, tt 70 C 0.65 V and ff 70 C 0.55 V the loop locks, fail rises and no 128 bits are taken; at tt 0 C 0.55 V and ff 0 C too few ones | extracted core, runs outside CI | not met |
 | whole circuit over mismatch | 8 samples | 6 met (ones 0.352 to 0.484), samples 1 and 5 lock into a cycle of period 4 | extracted core | tt, not met |
 | analog rail power, running | at most 4 uW | 3.31 and 3.33 uW | extracted core | tt |
 | analog rail sleep current | at most 50 nA | 0.17 nA | extracted core | ff_hot |

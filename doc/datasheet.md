@@ -5,20 +5,24 @@ sensor node that draws nonces and link keys from it at each wake. A three-slope 
 the map cell, is closed in a loop through a ping-pong pair of track-and-holds. Each hold tracks
 y on two capacitors in parallel for a whole clock and, when it drives x, stacks them on a small
 lift, so the held voltage iterates a chaotic map with a gain of about 1.8 on the held value once
-per cycle of a 2 MHz clock. A PMOS-input StrongARM latch slices each held value against a fixed reference into
-one bit. A SystemVerilog start-up and online health test releases the bits with `ready` once its
-start-up test has passed, and raises `fail` on a stuck, biased or locked source. The IP runs
-from a 0.55 to 0.65 V analog rail and a 1.62 to 1.98 V logic rail over 0 to 70 C.
+per cycle of a 2 MHz clock. A PMOS-input StrongARM latch slices each held value against a fixed
+reference into one bit. A SystemVerilog start-up and online health test releases the bits with
+`ready` once its start-up test has passed, and raises `fail` on a stuck source, on a bias past
+the adaptive-proportion cutoff of 61 in 64, or on a lock of period 8 or less. The IP runs from a
+0.55 to 0.65 V analog rail and a 1.62 to 1.98 V logic rail over 0 to 70 C.
 
 The IP does not yet meet its specification. On the redrawn core the loop's gain on y is 1.77 to
-1.84 and x keeps 0.040 to 0.058 of its old value, so the loop-gain rows are met, as are the map's
-slope, fixed-point and settling rows. The map still falls into short cycles at 9 of its 12
+1.84 and x keeps 0.040 to 0.058 of its old value, so the loop-gain rows are met, as are the
+map's slope, fixed-point and settling rows. The map still falls into short cycles at 9 of its 12
 points and gives under 0.5 bit at 3 of them, and at ss_cold's own point (0 C, 0.55 V) it settles
 onto a fixed point, so the whole circuit never reaches ready at ss_cold. The whole circuit meets
-its rows at tt, reaches ready at ff_hot with too few ones, and over mismatch two of eight
-samples lock into a cycle of period 4. The model of the map follows the drawn core within 3 mV
-RMS and its bits give 0.76 bit at tt in the Markov estimate but none at ss_cold, so the health
-test runs at its floor of H = 0.5. Each open row is listed under Not met.
+its rows at tt's own point (27 C, 0.60 V) alone, and at ff_hot's (70 C, 0.65 V) alone every row
+but the ones fraction, where it has too few ones. At tt 0 C 0.65 V, tt 70 C 0.65 V and ff 70 C
+0.55 V the loop locks, fail rises and no 128 bits are taken, at tt 0 C 0.55 V and at ff 0 C the
+ones fraction is missed, and over mismatch two of eight samples lock into a cycle of period 4.
+The model of the map follows the drawn core within 3 mV RMS and its bits give 0.76 bit at tt in
+the Markov estimate but none at ss_cold, so the health test runs at its floor of H = 0.5. Each
+open row is listed under Not met.
 
 Unless a table names another run, every electrical figure in this datasheet comes from the
 `.ci/run` of revision a509eae on a clean clone with an empty HOME, called the reference run
@@ -54,7 +58,7 @@ The pins of the IP are these:
 | `vdda` | supply | 0.55 to 0.65 V | analog rail of the map cell and the ladder |
 | `dvdd` | supply | 1.62 to 1.98 V | logic rail of the latch, the switch drivers, the footers' gates and the logic |
 | `vss` | ground | | |
-| `enable` | in | DVDD | asynchronous wake, low for sleep |
+| `enable` | in | DVDD | asynchronous wake, low for sleep; must be low while DVDD comes up, since the logic has no power-on reset |
 | `clk` | in | DVDD | 2 MHz clock |
 | `t0` to `t3` | in | DVDD, static | trim code, 8 t3 + 4 t2 + 2 t1 + t0 |
 | `bit` | out | DVDD | one bit a clock, 0 while `ready` is low |
@@ -142,10 +146,10 @@ that is going to sleep. A failed test clears `ready` on the edge that raises `fa
 | ss_cold | ss | 0.55 V | 1.62 V | 0 C | high | 15 |
 | ff_hot | ff | 0.65 V | 1.98 V | 70 C | low | 8 |
 
-One trim code serves each process corner over supply and temperature. The map rows are judged at
-each corner's process, logic rail, res and cap and code at 0 and 70 C and at 0.55 and 0.65 V,
-twelve points in all. The corners' own points are therefore ss_cold at 0 C and 0.55 V and ff_hot
-at 70 C and 0.65 V. tt has no map run at its own 27 C and 0.60 V.
+One trim code is set for each process corner and held over supply and temperature. The map rows
+are judged at each corner's process, logic rail, res and cap and code at 0 and 70 C and at 0.55
+and 0.65 V, twelve points in all. The corners' own points are therefore ss_cold at 0 C and
+0.55 V and ff_hot at 70 C and 0.65 V. tt has no map run at its own 27 C and 0.60 V.
 
 ## Electrical characteristics
 
@@ -157,8 +161,9 @@ read from the waveforms that it wrote there, and the table says so.
 
 ### Whole circuit
 
-Two runs at each corner, one from each seed: both holds at 0 V (seed 0 V) and hold A at 0.45 V
-with hold B at 0.15 V (seed 0.45 V). Each figure is given as seed 0 V, seed 0.45 V.
+Two runs at each corner's own point alone (section Operating conditions), one from each seed:
+both holds at 0 V (seed 0 V) and hold A at 0.45 V with hold B at 0.15 V (seed 0.45 V). Each
+figure is given as seed 0 V, seed 0.45 V. A row met here is met at that point only.
 
 | row | limit | corner | figure | result | netlist |
 |---|---|---|---|---|---|
@@ -186,6 +191,13 @@ value leaves the row unmet even where the other corners meet it. At ss_cold the 
 within the start-up test onto a fixed point with y at 0.31 to 0.35 V, against a `vref` of
 0.330 V, and every decision reads 0, so the health test raises `fail` and `ready` never rises
 (the waveforms of the run folder). At ff_hot the bits are taken but mostly read 0.
+
+Away from the corners' own points the whole circuit fails at points inside the stated ranges,
+with each process corner's code, in runs on the extracted core with the logic outside CI. At tt
+0 C 0.65 V, tt 70 C 0.65 V and ff 70 C 0.55 V the loop locks into a short cycle, `fail` rises
+and no 128 bits are taken. At tt 0 C 0.55 V and at ff 0 C the bits are taken with too few ones.
+These follow from the map's short cycles at those points and its bias towards 0 at ff (section
+Map).
 
 The whole bench also prints figures that gate nothing:
 
@@ -407,6 +419,9 @@ the code whose map meets the most map rows at the corner's four points.
 | tt (tt) | 13 | 1 1 0 1 | 18 |
 | ff (ff_hot) | 8 | 1 0 0 0 | 13 |
 
+The code must be the one for the die's process corner. The typical code fails on a fast die: in
+a run outside CI at ff_hot with code 13 the loop locks, `fail` rises and `ready` never rises.
+
 `make sweep-trim` has not been run on the redrawn core, so the sweep in `doc/trim-sweep.md` is
 that of the first drawn core, whose ladder and holds differ, and it says nothing of the codes
 above.
@@ -590,8 +605,8 @@ These are the rows and items that the reference run shows failing or without a v
 
 | item | state in the reference run |
 |---|---|
-| `ready_time`, `fail_low`, `no_early_bits`, `short_cycles` | met at tt and ff_hot; no value at ss_cold, where the loop settles within the start-up test onto a fixed point just below `vref`, every decision reads 0, fail rises and ready never rises |
-| `ones_fraction` | 0.367 and 0.398 at tt; 0.156 and 0.141 at ff_hot, where the orbit spends most clocks below `vref`; no value at ss_cold, as for `ready_time` |
+| `ready_time`, `fail_low`, `no_early_bits`, `short_cycles` | met at tt's and ff_hot's own points alone; no value at ss_cold, where the loop settles within the start-up test onto a fixed point just below `vref`, every decision reads 0, fail rises and ready never rises; in runs outside CI the loop locks and fail rises at tt 0 C 0.65 V, tt 70 C 0.65 V and ff 70 C 0.55 V, and ready never rises at the last two |
+| `ones_fraction` | 0.367 and 0.398 at tt's own point; 0.156 and 0.141 at ff_hot's, where the orbit spends most clocks below `vref`; no value at ss_cold, as for `ready_time`; in runs outside CI no 128 bits at the three points where the loop locks, and too few ones at tt 0 C 0.55 V and at ff 0 C |
 | `function_mismatch_ones` | 12 of the 16 seeds give 0.352 to 0.484; samples 1 and 5 lock into a cycle of period 4 from both seeds and give no value |
 | `function_mismatch_cycles` | no short cycle in the 128 bits of samples 2, 3, 4, 6, 7 and 8; no value at samples 1 and 5, as for `function_mismatch_ones`. This row is not in `signoff/pending`, so the run of `alfin_chaos` ends SIGNOFF FAIL rather than open |
 | `map_range` | -1.0 mV at ss_cold 0 C 0.55 V, met at the other 11 points |
@@ -599,7 +614,7 @@ These are the rows and items that the reference run shows failing or without a v
 | `map_entropy` | 0.00 to 0.99 bit, under 0.5 at 3 points: ss_cold 0 C 0.55 V (0.00), ss_cold 70 C 0.55 V (0.49) and ff_hot 70 C 0.65 V (0.38) |
 | health test entropy | the model's bits give 0.756 bit in the Markov estimate at tt but 0 at ss_cold, so H is held at its floor of 0.5 |
 | stretch rows `min_entropy`, `lag1_autocorrelation` | printed and gating nothing; the model's most-common-value estimate is 0 to 0.781 bit and its lag-1 magnitude 0.202 to 0.667 at the three corners |
-| crossings | not run on the redrawn core, its holds and its ladder; the table under Crossings is the first drawn core's |
+| crossings | not run on the redrawn core, its holds and its ladder; the table under Crossings is the first drawn core's, and the whole circuit's known failures away from the corners' own points stand in the rows above |
 | trim sweep | not run on the redrawn core, whose codes were chosen on its schematic with the layout's wire loads |
 | cycle of period 3 with one noisy point | passes every test of the health test, a listed miss in the logic testbench (`noisy_cycle_3`) |
 | CI time | the reference run's `make test` took about 59 minutes, against the 30 minutes aimed at on 8 cores |

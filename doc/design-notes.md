@@ -361,6 +361,30 @@ circuit takes its 128 bits at three crossings; at tt 70 C 0.60 V and at fs ready
 the start-up test failing on bits that alternate. No block was mended for them: each follows
 from the map, whose next step is above.
 
+### What the whole bench does not run
+
+The whole bench runs each corner at its own point alone, so CI never ran the whole circuit at the
+other points that each process corner's code must hold. Scratch runs of the whole deck outside
+CI, on the extracted core with the logic, found these failures inside the stated ranges:
+
+1. At tt 0 C 0.65 V, tt 70 C 0.65 V and ff 70 C 0.55 V the loop locks into a short cycle, fail
+   rises and no 128 bits are taken. At tt 0 C 0.65 V fail rises just after ready.
+2. At tt 0 C 0.55 V the bits run in long stretches of 001, and at ff 0 C they lean to 0, so the
+   ones fraction is missed at both.
+3. At ff_hot the typical code locks the loop, fail rises and ready never rises.
+4. At ff_hot from the seed 0 V, in a run far longer than the bench's, the loop locks well after
+   ready into a cycle longer than 8, whose bits pass every health test and leave with ready high.
+5. With `enable` high while DVDD comes up, the flops can start with ready set, and bits then
+   leave with no start-up test (a run of the logic alone in Icarus).
+
+The first follows from the map: the reference run's mapdc runs find short cycles at those
+points, with Lyapunov exponents below zero. At ff 0 C the map spends most clocks below vref. At
+tt 0 C 0.55 V the loop map meets every map row, and why its 128 bits fall short was not looked
+into. The third is the trim's: code 13 places the cliff for a typical die, and the code must
+match the die's process corner. The fourth lies beyond the lag tests, which end at lag 8. The
+logic has no power-on reset, so `enable` must be low while DVDD comes up. The map's cases close
+with the map rows (section The map on the redrawn core), and none is mended yet.
+
 ## Model of the map
 
 `model/alfin_map.sv` steps the loop once a clock: the tracking hold settles from the value it
