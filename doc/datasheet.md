@@ -196,8 +196,9 @@ Away from the corners' own points the whole circuit fails at points inside the s
 with each process corner's code, in runs on the extracted core with the logic outside CI. At tt
 0 C 0.65 V, tt 70 C 0.65 V and ff 70 C 0.55 V the loop locks into a short cycle, `fail` rises
 and no 128 bits are taken. At tt 0 C 0.55 V and at ff 0 C the bits are taken with too few ones.
-These follow from the map's short cycles at those points and its bias towards 0 at ff (section
-Map).
+The locks follow from the map's short cycles at those points and the few ones at ff from its
+bias towards 0 there (section Map). At tt 0 C 0.55 V the loop map meets every map row, and the
+cause was not looked into.
 
 The whole bench also prints figures that gate nothing:
 
