@@ -584,6 +584,16 @@ whole-circuit jobs of the first wave, two seeds each on 8 cores beside the drawn
 took about 25 minutes. Cutting it further needs a cheaper whole-circuit run than these
 transistor-level interlocks give, for instance drivers with fewer gates, or fewer events per edge.
 
+On a slower machine the same runs no longer finish within signoff's time-out. A `.ci/run` of
+revision 5ebdac7 on a clean clone with an empty HOME took 6167 s of make test and ended SIGNOFF
+FAIL for alfin_chaos: the first wave of whole-circuit runs (tt, ss_cold, ff_hot and mismatch
+samples 1 to 5) hit the 40-minute time-out at about 101 of their 112 us, so those rows had no
+value, while chaos_core passed. On that machine, idle, the whole bench at tt alone (`signoff sim`,
+two seeds side by side) took 741 s and gave the reference run's figures, against 560 s for one
+seed on the earlier machine. Beside the drawn core's map runs each whole run gets about a third
+of a core. Not mended yet: the jobs given to each configuration must leave the whole runs
+enough cores.
+
 ## Earlier failures of the first cut
 
 ### The bottom-plate gates oscillated
