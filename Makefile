@@ -58,24 +58,19 @@ logic-test: tools
 flow:
 	$(TCLSH) flow/flow.tcl
 
-# every configuration is run whole, side by side so that one's long benches fill the other's
-# idle cores; the logs are printed in turn and the pending list last
+# every configuration is run whole, one after the other, each on all the cores: side by side they
+# gave the whole-circuit runs, two ngspice a job, a third of a core each, and these ran past
+# their time-out; each log is printed when its run ends, with its time, and the pending list last
 signoff: build
-	@status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "== $(SIGNOFF) run $$config started"; \
-	    { $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1; \
-	      echo $$? > build/$$(basename $$config .toml).signoff.code; } & \
-	    pids="$$pids $$!"; \
-	done; \
-	wait $$pids; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    name=$$(basename $$config .toml); \
-	    echo "== $(SIGNOFF) run $$config"; cat build/$$name.signoff.log; \
+	    start=$$(date +%s); \
+	    $(SIGNOFF) run $$config > build/$$name.signoff.log 2>&1; code=$$?; \
+	    echo "== $(SIGNOFF) run $$config ($$(( $$(date +%s) - start )) s)"; cat build/$$name.signoff.log; \
 	    tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
-	    [ "$$(cat build/$$name.signoff.code 2>/dev/null)" = 0 ] || status=1; \
+	    [ $$code = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -591,8 +591,31 @@ samples 1 to 5) hit the 40-minute time-out at about 101 of their 112 us, so thos
 value, while chaos_core passed. On that machine, idle, the whole bench at tt alone (`signoff sim`,
 two seeds side by side) took 741 s and gave the reference run's figures, against 560 s for one
 seed on the earlier machine. Beside the drawn core's map runs each whole run gets about a third
-of a core. Not mended yet: the jobs given to each configuration must leave the whole runs
-enough cores.
+of a core. The `.ci/run` of revision d0cb831 on the same machine (make test 5855 s) failed the
+same way for alfin_chaos, and chaos_core failed too: its map run at tt 0 C 0.55 V had not
+finished after signoff's 30 minutes, so `core_map_slope` had no value there and both of its
+faults could catch nothing.
+
+Each configuration now runs alone on all the cores, the drawn core's after the whole IP's,
+in place of the two side by side. Signoff gives each configuration as many jobs as there are
+cores, and each whole-circuit job runs two ngspice, so side by side about 24 simulations
+shared 8 cores. Alone, the first wave of eight whole-circuit jobs is 16 simulations on 8 cores,
+and each job should take about twice the 741 s of an idle one, well inside the 40 minutes. The
+work is the same either way, so the time of `make signoff` is about what the cores take to do
+it. Runs on this machine put that at about 30,000 core-seconds, so that two cores could not
+finish it within CI's two hours: 11 whole-circuit jobs of two 741 s simulations, 48 map runs
+(12 in the whole IP's configuration, and 36 in the drawn core's: 12 for its row and 12 for
+each fault), 30 offset samples of 99 s and 3 model runs of 442 s (`signoff sim` at tt). One map
+run by hand on an idle machine took 181 s, 85 s of it the curve sweep and 93 s the one-step
+transient, and 246 s through `signoff sim` with five other simulations beside it.
+
+The curve sweep is slow only under signoff's ngspice settings. With `ngbehavior=hsa`, ngspice
+solves every point of a DC sweep afresh as an operating point, rather than from the point
+before: the sweep's 1250 points took 86,572 Newton iterations (69 a point) and 96 s, against
+2,754 and 2.4 s for the same deck without that setting; over 101 points the core's schematic
+took 7,954 iterations against 388, and the map cell alone 1,679 against 243. The sweep is left as
+it is: a coarser sweep, or a slow ramp in a transient, would change the map figures that the
+documents give, and neither was tried.
 
 ## Earlier failures of the first cut
 
