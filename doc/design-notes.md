@@ -604,14 +604,18 @@ revision e3ea472 on a clean clone with an empty HOME took 4441 s of make test on
 alfin_chaos 3213 s, SIGNOFF OPEN as before, its row table and whole-circuit logs giving each
 figure of the README's results table as the reference run did, and chaos_core 1170 s (442 s of
 map runs and 727 s of faults), SIGNOFF PASS. Its first whole-circuit jobs took 1664 to 1773 s,
-against the 40 minutes that the bench then allowed, so the bench's time-out is now 60 minutes.
-The work is the same either way, so the time of `make signoff` is about what the cores take to do
-it. Runs on this machine put that at about 30,000 core-seconds, so that two cores could not
-finish it within CI's two hours: 11 whole-circuit jobs of two 741 s simulations, 48 map runs (12
-in the whole IP's configuration, and 36 in the drawn core's: 12 for its row and 12 for each
-fault), 30 offset samples of 99 s and 3 model runs of 442 s (`signoff sim` at tt). One map run by
-hand on an idle machine took 181 s, 85 s of it the curve sweep and 93 s the one-step transient,
-and 246 s through `signoff sim` with five other simulations beside it.
+against the 40 minutes that the bench then allowed, so the bench's time-out is now 60 minutes. A
+second clean-clone `.ci/run`, of revision 59f32fe with that time-out, took 5821 s of make test on
+the same machine, with the same verdicts and figures: alfin_chaos 4192 s, its first whole-circuit
+jobs 1975 to 2100 s, and chaos_core 1578 s. The machine's speed varied by about a third between
+the two runs, and the slower one left 23 minutes of CI's two hours. The work is the same either
+way, so the time of `make signoff` is about what the cores take to do it. Runs on this machine
+put that at about 30,000 core-seconds, so that two cores could not finish it within CI's two
+hours: 11 whole-circuit jobs of two 741 s simulations, 48 map runs (12 in the whole IP's
+configuration, and 36 in the drawn core's: 12 for its row and 12 for each fault), 30 offset
+samples of 99 s and 3 model runs of 442 s (`signoff sim` at tt). One map run by hand on an idle
+machine took 181 s, 85 s of it the curve sweep and 93 s the one-step transient, and 246 s through
+`signoff sim` with five other simulations beside it.
 
 The curve sweep is slow only under signoff's ngspice settings. With `ngbehavior=hsa`, ngspice
 solves every point of a DC sweep afresh as an operating point, rather than from the point
