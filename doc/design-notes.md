@@ -385,6 +385,15 @@ match the die's process corner. The fourth lies beyond the lag tests, which end 
 logic has no power-on reset, so `enable` must be low while DVDD comes up. The map's cases close
 with the map rows (section The map on the redrawn core), and none is mended yet.
 
+Inside CI too, bits that meet every row can repeat. In the clean-clone `.ci/run` of revision
+59f32fe, the first 64 bits of the seed from 0 V at mismatch sample 3 repeat with period 15 from
+the third bit on (110100110100100), yet the sample meets both mismatch rows, since the
+short-cycle row counts periods of 8 or less and that seed's ones fraction is 0.484. For every
+other seed that gave bits (tt, ff_hot, and samples 2 to 4 and 6 to 8), the best lag from 1 to 32
+of the first 64 bits still misses in 5 or more places, with the fewest, 5 at lag 26, at ff_hot,
+whose bits are mostly 0. The 128 bits were not tested for longer periods. Its cause was not looked
+into, and nothing is mended; it is left to the map work.
+
 ## Model of the map
 
 `model/alfin_map.sv` steps the loop once a clock: the tracking hold settles from the value it
